@@ -19,8 +19,8 @@ vlo   lo     0  0
 * -----------------------------------------------------------------------------
 * integ1_sc in ph2d with d high, then in reset
 * -----------------------------------------------------------------------------
-xdac  bpp bpn vcmi vcmi vcm vcm vcmi vrefp vrefn hi lo lo hi hi lo vdd 0 integ1_sc
-xrst  bpp bpn vcmi vcmi vcm vcm vcmi vrefp vrefn hi lo lo lo lo hi vdd 0 integ1_sc
+xdac  bpp bpn vcmi vcmi vcm vcm vcm vcm vcmi vrefp vrefn hi lo lo lo hi hi hi lo lo vdd 0 integ1_sc
+xrst  bpp bpn vcmi vcmi vcm vcm vcm vcm vcmi vrefp vrefn hi lo lo lo hi lo lo hi hi vdd 0 integ1_sc
 
 * -----------------------------------------------------------------------------
 * integ2_sc tracking X1 in ph1d, then shorting its bottom plates in ph2d

@@ -46,7 +46,8 @@ xclk  clk ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db phc vdd 0 clock_gen
 xbias en ib1 ib2 vcmi vdd 0 bias_gen
 xswp  vinp bpp ph1d ph1db vdd 0 boot_switch
 xswn  vinn bpn ph1d ph1db vdd 0 boot_switch
-xint1 bpp bpn x1p x1n vcmi vcm vrefp vrefn d db ib1 ph1 ph1b ph2 ph2b ph2d rst vdd 0 integrator1
+xint1 bpp bpn x1p x1n x2p x2n vcmi vcm vrefp vrefn d db ib1
++     ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db rst vdd 0 integrator1
 xint2 x1p x1n x2p x2n vcmi vcm ib2 ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db rst vdd 0 integrator2
 xadd  vinp vinn x1p x1n x2p x2n sump sumn vcm ph1d ph1db ph2 ph2b ph2d ph2db vdd 0 adder
 xcmp  sump sumn phc rst dcmp dcmpb vdd 0 comparator

@@ -15,8 +15,8 @@ xbias en ib1 ib2 vcmi vdd vss bias_gen
 * -----------------------------------------------------------------------------
 xswp  vinp bpp ph1d ph1db vdd vss boot_switch
 xswn  vinn bpn ph1d ph1db vdd vss boot_switch
-xint1 bpp bpn x1p x1n vcmi vcm vrefp vrefn dout db ib1
-+     ph1 ph1b ph2 ph2b ph2d rst vdd vss integrator1
+xint1 bpp bpn x1p x1n x2p x2n vcmi vcm vrefp vrefn dout db ib1
++     ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db rst vdd vss integrator1
 xint2 x1p x1n x2p x2n vcmi vcm ib2
 +     ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db rst vdd vss integrator2
 

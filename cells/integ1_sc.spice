@@ -2,7 +2,8 @@
 * integ1_sc.spice        first integrator capacitors, switches and DAC
 * =============================================================================
 
-.subckt integ1_sc bpp bpn vgp vgn outp outn vcmi vrefp vrefn d db ph1 ph2 ph2d rst vdd vss
+.subckt integ1_sc bpp bpn vgp vgn outp outn x2p x2n vcmi vrefp vrefn d db
++ ph1 ph1d ph1db ph2 ph2d ph2db rst vdd vss
 
 * -----------------------------------------------------------------------------
 * Cs1, four 250 fF units per side, also the one-bit DAC
@@ -75,6 +76,25 @@ xcin24 vgn  outp  sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xcin25 vgn  outp  sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xcin26 vgn  outp  sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xcin27 vgn  outp  sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+
+* -----------------------------------------------------------------------------
+* Resonator, Cg from X2
+* -----------------------------------------------------------------------------
+* Switched like Cs2 but not crossed, so each clock moves X1 by -g X2. The
+* 1.2 um square gives g of 4.6e-4 to 5.6e-4 over the capacitor corners, inside
+* 4e-4 to 6e-4, so its perimeter share and its switches' parasitics don't matter.
+xcgp   tgp   bgp   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2
+xcgn   tgn   bgn   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2
+xm12p  bgp   ph1d  x2p   vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42            $ 4 fF, minimum devices
+xm13p  bgp   ph1db x2p   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42        $ lvt: X2 sits mid-rail
+xm12n  bgn   ph1d  x2n   vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm13n  bgn   ph1db x2n   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm14a  bgp   ph2d  bgn   vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42            $ bottom plates shorted, X2 common mode kept
+xm14b  bgp   ph2db bgn   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm15p  tgp   ph1   vcmi  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm15n  tgn   ph1   vcmi  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm16p  tgp   ph2   vgp   vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42            $ not crossed: the p sample lands on the Ci that feeds outn
+xm16n  tgn   ph2   vgn   vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * -----------------------------------------------------------------------------
 * Top-plate switches
