@@ -18,6 +18,13 @@ ota1_loop: OTA1 loop gain in the integration phase under its integrator load
 * DC path. Each gets its switched-capacitor steady state through a 1 TH
 * inductor, which is open at every analysis frequency.
 
+* Below the clock rate the clocked circuit does define two of them. The Cs
+* top plates return to vcmi every clock, which ties the virtual grounds'
+* common mode to vcmi through 1/(fs Cs1) (244k a side), and the Cr refresh
+* holds cmctrl, here through 1 GOhm. Without the first, the input pair's
+* positive common-mode loop through Ci dominates at low frequency and the
+* sign check at 10 Hz reads the wrong loop.
+
 * -----------------------------------------------------------------------------
 * Supply, references and phases
 * -----------------------------------------------------------------------------
@@ -37,6 +44,8 @@ vp2   p2_s   0      {vdd}
 rp2   p2_s   ph2    50
 vp2b  p2b_s  0      0
 rp2b  p2b_s  ph2b   50
+vhi   hi     0      {vdd}
+vlo   lo     0      0
 
 * -----------------------------------------------------------------------------
 * Bias, OTA1 and the break at its outputs
@@ -50,125 +59,16 @@ izp    0      outp   dc 0 ac 0
 izn    0      outn   dc 0 ac 0
 
 * -----------------------------------------------------------------------------
-* Cs1 through its ph2 switch, bottom plates on the references
+* integ1_sc in ph2 after ph2d, decision high, X2 at zero
 * -----------------------------------------------------------------------------
-xcsp00 tpp   vrefp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcsp01 tpp   vrefp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcsp02 tpp   vrefp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcsp03 tpp   vrefp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcsn00 tpn   vrefn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcsn01 tpn   vrefn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcsn02 tpn   vrefn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcsn03 tpn   vrefn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xswp   tpp ph2 vgp 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xswn   tpn ph2 vgn 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsc    bpp bpn vgp vgn outp outn vcm vcm vcmi vrefp vrefn hi lo
++      lo lo hi hi hi lo lo vdd 0 integ1_sc
 
 * -----------------------------------------------------------------------------
-* Ci1, bottom plates on the outputs
+* Next stage in ph2: integ2_sc with its bottom plates shorted, adder in reset
 * -----------------------------------------------------------------------------
-xcip00 vgp   outn  sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcip01 vgp   outn  sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcip02 vgp   outn  sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcip03 vgp   outn  sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcip04 vgp   outn  sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcip05 vgp   outn  sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcip06 vgp   outn  sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcip07 vgp   outn  sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcip08 vgp   outn  sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcip09 vgp   outn  sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcip10 vgp   outn  sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcip11 vgp   outn  sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcip12 vgp   outn  sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcip13 vgp   outn  sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcip14 vgp   outn  sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcip15 vgp   outn  sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcip16 vgp   outn  sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcip17 vgp   outn  sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcip18 vgp   outn  sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcip19 vgp   outn  sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcip20 vgp   outn  sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcip21 vgp   outn  sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcip22 vgp   outn  sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcip23 vgp   outn  sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcip24 vgp   outn  sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcip25 vgp   outn  sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcip26 vgp   outn  sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcip27 vgp   outn  sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcin00 vgn   outp  sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcin01 vgn   outp  sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcin02 vgn   outp  sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcin03 vgn   outp  sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcin04 vgn   outp  sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcin05 vgn   outp  sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcin06 vgn   outp  sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcin07 vgn   outp  sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcin08 vgn   outp  sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcin09 vgn   outp  sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcin10 vgn   outp  sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcin11 vgn   outp  sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcin12 vgn   outp  sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcin13 vgn   outp  sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcin14 vgn   outp  sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcin15 vgn   outp  sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcin16 vgn   outp  sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcin17 vgn   outp  sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcin18 vgn   outp  sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcin19 vgn   outp  sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcin20 vgn   outp  sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcin21 vgn   outp  sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcin22 vgn   outp  sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcin23 vgn   outp  sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcin24 vgn   outp  sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcin25 vgn   outp  sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcin26 vgn   outp  sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcin27 vgn   outp  sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-
-* -----------------------------------------------------------------------------
-* Next stage, Cs2 and the adder's X1 branch
-* -----------------------------------------------------------------------------
-xc2p   vcmi outp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xc2n   vcmi outn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xap00 vcm   outp  sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
-xap01 vcm   outp  sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
-xap02 vcm   outp  sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
-xap03 vcm   outp  sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
-xap04 vcm   outp  sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
-xap05 vcm   outp  sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
-xap06 vcm   outp  sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
-xap07 vcm   outp  sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
-xap08 vcm   outp  sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
-xap09 vcm   outp  sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
-xap10 vcm   outp  sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
-xap11 vcm   outp  sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
-xap12 vcm   outp  sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
-xap13 vcm   outp  sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
-xan00 vcm   outn  sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
-xan01 vcm   outn  sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
-xan02 vcm   outn  sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
-xan03 vcm   outn  sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
-xan04 vcm   outn  sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
-xan05 vcm   outn  sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
-xan06 vcm   outn  sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
-xan07 vcm   outn  sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
-xan08 vcm   outn  sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
-xan09 vcm   outn  sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
-xan10 vcm   outn  sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
-xan11 vcm   outn  sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
-xan12 vcm   outn  sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
-xan13 vcm   outn  sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
-
-* -----------------------------------------------------------------------------
-* Bottom-plate and wire estimates
-* -----------------------------------------------------------------------------
-* bottom plates at 10 % of each MIM on the outputs: Ci1, Cs2 and adder
-cbop   outp   0  753f    $ wire estimate
-cbon   outn   0  753f    $ wire estimate
-cwop   outp   0  20f     $ wire estimate
-cwon   outn   0  20f     $ wire estimate
-cwgp   vgp    0  10f     $ wire estimate
-cwgn   vgn    0  10f     $ wire estimate
-cwtp   tpp    0  5f      $ wire estimate
-cwtn   tpn    0  5f      $ wire estimate
+xsc2   outp outn vcmi vcmi vcm vcm vcmi lo lo hi hi hi lo lo vdd 0 integ2_sc
+xadd   vcm vcm outp outn vcm vcm sump sumn vcm lo hi hi lo hi lo vdd 0 adder
 
 * -----------------------------------------------------------------------------
 * DC servos
@@ -176,7 +76,7 @@ cwtn   tpn    0  5f      $ wire estimate
 * CMFB steady state, cmctrl - out_cm = cmref - vcm, clamped so that the
 * operating point can't settle with the servo beyond a rail
 bcm    scm    0      v = max(0.2, min(1.2, 0.5*(v(outp) + v(outn)) - v(vcm) + v(xota.cmref)))
-lcm    scm    xota.cmctrl  1e12
+rcmr   scm    xota.cmctrl  1g
 * class-AB gates, refreshed to ibias in every ph1
 lgp    ib1    xota.gatep   1e12
 lgn    ib1    xota.gaten   1e12
@@ -185,12 +85,17 @@ bvp    svp    0      v = v(vcmi) - 0.5*(v(outp) - v(outn))
 bvn    svn    0      v = v(vcmi) + 0.5*(v(outp) - v(outn))
 lvp    svp    vgp    1e12
 lvn    svn    vgn    1e12
+* virtual-ground common mode at vcmi, slow and common mode only
+bgcp   gcp    0      v = v(vcmi) + 0.5*(v(vgp) - v(vgn))
+bgcn   gcn    0      v = v(vcmi) - 0.5*(v(vgp) - v(vgn))
+rgcp   vgp    gcp    244k
+rgcn   vgn    gcn    244k
 * cmctrl forcing for the common-mode run, 1e-21 F until then
 cfc    xota.cmctrl  fc  1e-21
 vfc    fc     0      dc 0 ac 0
 
 .nodeset v(outp)=0.9 v(outn)=0.9 v(xota.stage1p)=0.6 v(xota.stage1n)=0.6
-+ v(xota.cmctrl)=0.75 v(xota.nbias)=0.7 v(xota.tail)=1.0
++ v(xota.cmctrl)=0.75 v(xota.nbias)=0.7 v(xota.tail)=1.0 v(vcmi)=0.5
 
 .control
 op
@@ -236,15 +141,33 @@ meas ac dm_phase find dm_deg at=dm_unity
 meas ac cm_unity when cm_db=0 fall=1
 meas ac cm_phase find cm_deg at=cm_unity
 meas ac ota_low find ota_db at=10
+meas ac dm_low_deg find dm_deg at=10
+meas ac cm_low_deg find cm_deg at=10
 let pm = 180 + dm_phase
+let pm = pm - 360*floor((pm + 180)/360)
 let pmcm = 180 + cm_phase
+let pmcm = pmcm - 360*floor((pmcm + 180)/360)
 let fu = dm_unity/1e6
 let fucm = cm_unity/1e6
-echo "dc_gain_db = $&ota_low"
-echo "phase_margin_deg = $&pm"
-echo "cm_phase_margin_deg = $&pmcm"
-echo "loop_unity_mhz = $&fu"
-echo "cm_loop_unity_mhz = $&fucm"
+
+* A loop closed with the wrong sign reads near 180 deg at 10 Hz and gives no figure.
+let dm_low_wrapped = dm_low_deg - 360*floor((dm_low_deg + 180)/360)
+let cm_low_wrapped = cm_low_deg - 360*floor((cm_low_deg + 180)/360)
+echo "dm_phase_10hz_deg = $&dm_low_wrapped"
+echo "cm_phase_10hz_deg = $&cm_low_wrapped"
+if abs(dm_low_wrapped) < 10
+  echo "dc_gain_db = $&ota_low"
+  echo "phase_margin_deg = $&pm"
+  echo "loop_unity_mhz = $&fu"
+else
+  echo "differential loop not negative at 10 Hz, run void"
+end
+if abs(cm_low_wrapped) < 10
+  echo "cm_phase_margin_deg = $&pmcm"
+  echo "cm_loop_unity_mhz = $&fucm"
+else
+  echo "common-mode loop not negative at 10 Hz, run void"
+end
 rusage time
 .endc
 

@@ -18,6 +18,13 @@ ota2_loop: OTA2 loop gain in the integration phase under its integrator load
 * DC path. Each gets its switched-capacitor steady state through a 1 TH
 * inductor, which is open at every analysis frequency.
 
+* Below the clock rate the clocked circuit does define two of them. The Cs
+* top plates return to vcmi every clock, which ties the virtual grounds'
+* common mode to vcmi through 1/(fs Cs2) (977k a side), and the Cr refresh
+* holds cmctrl, here through 1 GOhm. Without the first, the input pair's
+* positive common-mode loop through Ci dominates at low frequency and the
+* sign check at 10 Hz reads the wrong loop.
+
 * -----------------------------------------------------------------------------
 * Supply, references and phases
 * -----------------------------------------------------------------------------
@@ -112,7 +119,7 @@ cwtn   tpn    0  5f      $ wire estimate
 * CMFB steady state, cmctrl - out_cm = cmref - vcm, clamped so that the
 * operating point can't settle with the servo beyond a rail
 bcm    scm    0      v = max(0.2, min(1.2, 0.5*(v(outp) + v(outn)) - v(vcm) + v(xota.cmref)))
-lcm    scm    xota.cmctrl  1e12
+rcmr   scm    xota.cmctrl  1g
 * class-AB gates, refreshed to ibias in every ph1
 lgp    ib2    xota.gatep   1e12
 lgn    ib2    xota.gaten   1e12
@@ -121,12 +128,17 @@ bvp    svp    0      v = v(vcmi) - 0.5*(v(outp) - v(outn))
 bvn    svn    0      v = v(vcmi) + 0.5*(v(outp) - v(outn))
 lvp    svp    vgp    1e12
 lvn    svn    vgn    1e12
+* virtual-ground common mode at vcmi, slow and common mode only
+bgcp   gcp    0      v = v(vcmi) + 0.5*(v(vgp) - v(vgn))
+bgcn   gcn    0      v = v(vcmi) - 0.5*(v(vgp) - v(vgn))
+rgcp   vgp    gcp    977k
+rgcn   vgn    gcn    977k
 * cmctrl forcing for the common-mode run, 1e-21 F until then
 cfc    xota.cmctrl  fc  1e-21
 vfc    fc     0      dc 0 ac 0
 
 .nodeset v(outp)=0.9 v(outn)=0.9 v(xota.stage1p)=0.6 v(xota.stage1n)=0.6
-+ v(xota.cmctrl)=0.75 v(xota.nbias)=0.7 v(xota.tail)=1.0
++ v(xota.cmctrl)=0.75 v(xota.nbias)=0.7 v(xota.tail)=1.0 v(vcmi)=0.5
 
 .control
 op
@@ -172,15 +184,33 @@ meas ac dm_phase find dm_deg at=dm_unity
 meas ac cm_unity when cm_db=0 fall=1
 meas ac cm_phase find cm_deg at=cm_unity
 meas ac ota_low find ota_db at=10
+meas ac dm_low_deg find dm_deg at=10
+meas ac cm_low_deg find cm_deg at=10
 let pm = 180 + dm_phase
+let pm = pm - 360*floor((pm + 180)/360)
 let pmcm = 180 + cm_phase
+let pmcm = pmcm - 360*floor((pmcm + 180)/360)
 let fu = dm_unity/1e6
 let fucm = cm_unity/1e6
-echo "dc_gain_db = $&ota_low"
-echo "phase_margin_deg = $&pm"
-echo "cm_phase_margin_deg = $&pmcm"
-echo "loop_unity_mhz = $&fu"
-echo "cm_loop_unity_mhz = $&fucm"
+
+* A loop closed with the wrong sign reads near 180 deg at 10 Hz and gives no figure.
+let dm_low_wrapped = dm_low_deg - 360*floor((dm_low_deg + 180)/360)
+let cm_low_wrapped = cm_low_deg - 360*floor((cm_low_deg + 180)/360)
+echo "dm_phase_10hz_deg = $&dm_low_wrapped"
+echo "cm_phase_10hz_deg = $&cm_low_wrapped"
+if abs(dm_low_wrapped) < 10
+  echo "dc_gain_db = $&ota_low"
+  echo "phase_margin_deg = $&pm"
+  echo "loop_unity_mhz = $&fu"
+else
+  echo "differential loop not negative at 10 Hz, run void"
+end
+if abs(cm_low_wrapped) < 10
+  echo "cm_phase_margin_deg = $&pmcm"
+  echo "cm_loop_unity_mhz = $&fucm"
+else
+  echo "common-mode loop not negative at 10 Hz, run void"
+end
 rusage time
 .endc
 

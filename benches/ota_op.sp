@@ -201,6 +201,14 @@ cwvg2p vg2p  0  10f     $ wire estimate
 cwvg2n vg2n  0  10f     $ wire estimate
 
 * -----------------------------------------------------------------------------
+* Tail replica
+* -----------------------------------------------------------------------------
+* Same device, gate and drain voltage as OTA1's tail, so its vdsat is the
+* tail's without reading a device inside the cell, which extraction renumbers.
+erep   drep  0  xota1.tail 0 1
+xrep   drep  ib1  vdd  vdd  sky130_fd_pr__pfet_01v8  w=64  l=2  nf=32  ad=18.56  as=18.56  pd=128.6  ps=128.6
+
+* -----------------------------------------------------------------------------
 * DC servos for the operating point
 * -----------------------------------------------------------------------------
 .model servo sw vt=0.5 vh=0.1 ron=1 roff=1e16
@@ -227,12 +235,12 @@ svn2  svn2  vg2n  hold 0 servo
 + v(xota1.cmctrl)=0.75 v(xota2.cmctrl)=0.75 v(xota1.tail)=1.0 v(xota2.tail)=1.0
 
 .options method=gear reltol=1e-4
-.save v(x1p) v(x1n) i(vam1) i(vam2)
+.save v(x1p) v(x1n) v(vdd) v(xota1.tail) v(drep) i(vam1) i(vam2)
 
 .control
 op
-let vds = abs(@m.xota1.xmtail.msky130_fd_pr__pfet_01v8[vds])
-let vdsat = abs(@m.xota1.xmtail.msky130_fd_pr__pfet_01v8[vdsat])
+let vds = v(vdd) - v(xota1.tail)
+let vdsat = abs(@m.xrep.msky130_fd_pr__pfet_01v8[vdsat])
 let headroom = vds - vdsat
 echo "tail_headroom_v = $&headroom"
 
