@@ -4,7 +4,7 @@
 
 CONFIG  := signoff/modulator.toml
 BENCHES := top_spectrum top_sine ota1_loop ota2_loop ota1_slew ota_op switch_sfdr \
-           bias_startup comparator clock_gen int1_op
+           bias_startup comparator clock_gen int1_op int1_resonator
 CORNERS := tt ss_cold ff_hot
 PYTHON  ?= python3
 SIGNOFF ?= signoff
@@ -57,6 +57,21 @@ rate:
 switch_floor:
 	$(SIGNOFF) sim benches/floor.toml switch_sfdr_linear --corner tt --out build/floor
 	grep -H "Total analysis time" build/floor/spec/switch_sfdr_linear/tt/run.log
+
+# -----------------------------------------------------------------------------
+# Shortest bench of each block at the crossings, outside CI
+# -----------------------------------------------------------------------------
+# A row missed here is printed and the loop goes on, because every figure is
+# recorded in the design notes.
+CROSSINGS        := ss_hot,ff_cold,ff_hot_low,ss_cold_passives_low,ff_hot_passives_high
+CROSSING_BENCHES := bias_startup clock_gen comparator ota_op ota1_loop ota2_loop int1_op \
+                    int1_resonator switch_sfdr
+
+crossings:
+	for bench in $(CROSSING_BENCHES); do \
+	    $(SIGNOFF) sim benches/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 \
+	        --out build/crossings/$$bench; \
+	done
 
 # -----------------------------------------------------------------------------
 # SNDR of the ideal loop against tone frequency
