@@ -120,6 +120,10 @@ xm4n   bpn   ln   vrefn vss  sky130_fd_pr__nfet_01v8  w=3    l=0.15 ad=0.87 as=0
 * DAC gating, ph2d and the decision
 * -----------------------------------------------------------------------------
 * rpb and rnb are active low
+* An NMOS DAC switch pulls its bottom plate down by up to 0.85 V, which kicks
+* the crossed virtual ground and its Cs1 top plate towards vss. The long
+* pull-up makes that switch turn on over 5 to 20 ns (ff to ss), and the short
+* pull-down still turns it off within 1 ns of ph2d falling.
 xm5a   rpb   ph2d  nd1   vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                   $ NAND of ph2d and d
 xm5b   nd1   d     vss   vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm5c   rpb   ph2d  vdd   vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -129,9 +133,9 @@ xm6b   nd2   db    vss   vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15 ad=0.29 as=
 xm6c   rnb   ph2d  vdd   vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm6d   rnb   db    vdd   vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm7a   ln   rpb   vss   vss  sky130_fd_pr__nfet_01v8  w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88               $ n side to vrefn with d high
-xm7b   ln   rpb   vdd   vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm7b   ln   rpb   vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=12   ad=0.1218 as=0.1218 pd=1.42 ps=1.42               $ weak pull-up, xm4n turns on slowly
 xm8a   lp   rnb   vss   vss  sky130_fd_pr__nfet_01v8  w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88               $ p side to vrefn with db high
-xm8b   lp   rnb   vdd   vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm8b   lp   rnb   vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=12   ad=0.1218 as=0.1218 pd=1.42 ps=1.42               $ weak pull-up, xm4p turns on slowly
 
 * -----------------------------------------------------------------------------
 * Reset
