@@ -122,8 +122,9 @@ xm4n   bpn   ln   vrefn vss  sky130_fd_pr__nfet_01v8  w=3    l=0.15 ad=0.87 as=0
 * rpb and rnb are active low
 * An NMOS DAC switch pulls its bottom plate down by up to 0.85 V, which kicks
 * the crossed virtual ground and its Cs1 top plate towards vss. The long
-* pull-up makes that switch turn on over 5 to 20 ns (ff to ss), and the short
-* pull-down still turns it off within 1 ns of ph2d falling.
+* pull-up turns that switch on slowly, so the plate falls 7 to 22 ns after ph2d
+* rises (ff to ss), and the short pull-down still turns it off within 1 ns of
+* ph2d falling.
 xm5a   rpb   ph2d  nd1   vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                   $ NAND of ph2d and d
 xm5b   nd1   d     vss   vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm5c   rpb   ph2d  vdd   vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
