@@ -9,7 +9,7 @@ CORNERS := tt ss_cold ff_hot
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: all check demo signoff rate tones switch_floor crossings clean $(BENCHES)
+.PHONY: all check demo signoff rate tones switch_floor crossings layout clean $(BENCHES)
 
 all: check
 
@@ -63,6 +63,24 @@ switch_floor:
 # -----------------------------------------------------------------------------
 tones:
 	cd post && $(PYTHON) loop_tones.py
+
+# -----------------------------------------------------------------------------
+# Layout, one Magic script a drawn cell
+# -----------------------------------------------------------------------------
+MAGIC   ?= magic
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
+
+# Old GDS files go first, so every cell is drawn again.
+layout:
+	rm -f $(LAYOUTS)
+	$(MAKE) $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	rm -f $@
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
+	@test -s $@ || { echo "$< did not write $@"; exit 1; }
 
 # -----------------------------------------------------------------------------
 # Sign-off, as CI runs it
