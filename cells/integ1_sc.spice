@@ -141,23 +141,4 @@ xm9b   rstb  rst   vdd   vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29 as=
 xm10   vgp   rst   vgn   vss  sky130_fd_pr__nfet_01v8  w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58                   $ virtual grounds together, both near vcmi
 xm11a  outp  rst   outn  vss  sky130_fd_pr__nfet_01v8  w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58                   $ outputs together, must overpower the open-loop OTA
 xm11b  outp  rstb  outn  vdd  sky130_fd_pr__pfet_01v8_lvt w=8    l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58              $ lvt, mid-rail at ss_cold
-
-* -----------------------------------------------------------------------------
-* Wire and bottom-plate estimates
-* -----------------------------------------------------------------------------
-* MIM bottom plate to substrate taken as 5 fF a 250 fF unit
-cbpp bpp vss 20f
-cbpn bpn vss 20f
-cbop outp vss 140f
-cbon outn vss 140f
-* wire estimates
-cwtp tpp vss 5f
-cwtn tpn vss 5f
-cwgp vgp vss 10f
-cwgn vgn vss 10f
-cwop outp vss 20f
-cwon outn vss 20f
-cwbp bpp vss 15f
-cwbn bpn vss 15f
-
 .ends integ1_sc
