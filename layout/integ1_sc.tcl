@@ -236,15 +236,15 @@ proc unit_array {ax ay top samp bot sbot x_top x_bot x_samp x_sbot} {
     return [list $ring_w $ring_s $ring_e $ring_n]
 }
 
-# spine x centres, west: vgn, outp, vgp, outn; east: bpp, tpp, tpn, bpn
+# spine x centres, west: vgn, outp, vgp, outn; east: tpp, bpp, bpn, tpn
 set xs_vgn  2.0
 set xs_outp 3.5
 set xs_vgp  5.0
 set xs_outn 6.455
-set xs_bpp  157.045
-set xs_tpp  158.5
-set xs_tpn  160.0
-set xs_bpn  161.5
+set xs_tpp  157.045
+set xs_bpp  158.5
+set xs_bpn  160.0
+set xs_tpn  161.5
 
 set ring_p [unit_array $ax $ay_p vgp tpp outn bpp $xs_vgp $xs_outn $xs_tpp $xs_bpp]
 set ring_n [unit_array $ax $ay_n vgn tpn outp bpn $xs_vgn $xs_outp $xs_tpn $xs_bpn]
@@ -386,7 +386,8 @@ set x_last $x
 # =============================================================================
 # The abutment wires keep their places on the west edge. vdd below and the vss
 # shield above fence the virtual grounds, and the clock tracks stay east of
-# them, so no clock runs beside vgp or vgn.
+# them, so no clock runs beside vgp or vgn. tpp and tpn, which join the
+# virtual grounds in ph2, get vss tracks on both sides.
 #   net     y       width
 set tracks {
     vss     2.0     2.0
@@ -395,38 +396,41 @@ set tracks {
     vdd     10.0    2.0
     vcmi    11.7    0.3
     spn     12.4    0.3
-    vrefn   12.4    0.3
     tpp     13.1    0.3
     vgp     14.0    0.5
-    tpn     13.8    0.3
-    bgp     14.5    0.3
-    bpp     14.5    0.3
-    x2p     15.2    0.3
-    bgn     15.2    0.3
-    vrefp   15.2    0.3
+    tpn     14.5    0.3
+    bgp     15.9    0.3
+    vrefn   15.9    0.3
     vgn     16.0    0.5
-    x2n     15.9    0.3
-    bpn     15.9    0.3
-    ph1d    16.6    0.3
-    d       16.6    0.3
+    x2p     16.6    0.3
+    bgn     16.6    0.3
+    vrefp   16.6    0.3
     spp     17.3    0.3
-    ph1db   17.3    0.3
-    db      17.3    0.3
-    ph2d    18.0    0.3
-    ph2db   18.7    0.3
-    nd1     18.7    0.3
-    nd2     18.7    0.3
-    rpb     19.4    0.3
-    rnb     20.1    0.3
-    lp      20.8    0.3
-    ln      21.5    0.3
+    x2n     17.3    0.3
+    bpp     17.3    0.3
+    ph1d    18.0    0.3
+    d       18.0    0.3
+    ph1db   18.7    0.3
+    db      18.7    0.3
+    ph2d    19.4    0.3
+    ph2db   20.1    0.3
+    nd1     20.1    0.3
+    nd2     20.1    0.3
+    rpb     20.8    0.3
+    rnb     21.5    0.3
     outp    22.0    1.0
+    lp      22.2    0.3
+    ln      22.9    0.3
+    bpn     23.6    0.3
     outn    25.0    1.0
     rstb    26.3    0.3
     rst     27.0    0.3
     tgp     27.7    0.3
     tgn     28.4    0.3
 }
+
+set shields {13.8 15.2}
+set x_shields 41.5
 
 # ports on the south edge, each on a metal3 stub up to its track
 set south {rst vcmi ph1d x2p ph1db ph2d ph2db x2n vrefn vrefp d db}
@@ -514,6 +518,11 @@ foreach x [list $x_vss $x_vdd] net {vss vdd} {
 }
 v2 $x_vss $y_vss
 v2 $x_vdd $y_vdd
+
+foreach y $shields {
+    hwire m2 $x_shields [expr {$x_vss + 0.3}] $y 0.3
+    v2 $x_vss $y
+}
 
 # rail to the dummy ring
 foreach x {20 60 100 140} {
