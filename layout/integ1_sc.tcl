@@ -255,6 +255,8 @@ set height [expr {[lindex $ring_n 3] + 0.5}]
 # =============================================================================
 # Switch row
 # =============================================================================
+# Both Cg sit west of their bottom-plate switches, so the tgp and tgn tracks
+# end before the bgp and bgn drops and g gains no wiring capacitance.
 # Every device has its guard ring. Source and drain leave sideways on metal1,
 # gates leave through the lower poly contact, and each terminal drops to its
 # metal2 track, or rises to the supply rails when it is vss or vdd.
@@ -276,15 +278,15 @@ set row {
     xm1n    nfet_01v8       tpn     ph1     vcmi
     xm1nr   nfet_01v8       vcmi    rst     tpn
     xm15p   nfet_01v8       vcmi    ph1     tgp
+    xm15n   nfet_01v8       vcmi    ph1     tgn
     xcgp    cap             tgp     -       bgp
+    xcgn    cap             tgn     -       bgn
     xm12p   nfet_01v8       bgp     ph1d    x2p
     xm13p   pfet_01v8_lvt   x2p     ph1db   bgp
     xm14a   nfet_01v8       bgp     ph2d    bgn
     xm14b   pfet_01v8_lvt   bgn     ph2db   bgp
     xm12n   nfet_01v8       bgn     ph1d    x2n
     xm13n   pfet_01v8_lvt   x2n     ph1db   bgn
-    xcgn    cap             tgn     -       bgn
-    xm15n   nfet_01v8       tgn     ph1     vcmi
     xm4p    nfet_01v8       vrefn   lp      bpp
     xm3p    pfet_01v8_lvt   bpp     rpb     vrefp
     xm3n    pfet_01v8_lvt   vrefp   rnb     bpn
@@ -403,7 +405,6 @@ set tracks {
     vrefn   15.9    0.3
     vgn     16.0    0.5
     x2p     16.6    0.3
-    bgn     16.6    0.3
     vrefp   16.6    0.3
     spp     17.3    0.3
     x2n     17.3    0.3
@@ -422,6 +423,7 @@ set tracks {
     lp      22.2    0.3
     ln      22.9    0.3
     bpn     23.6    0.3
+    bgn     24.3    0.3
     outn    25.0    1.0
     rstb    26.3    0.3
     rst     27.0    0.3
