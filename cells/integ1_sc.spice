@@ -144,6 +144,8 @@ xm8b   lp   rnb   vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=12   ad=0.1218 as
 xm9a   rstb  rst   vss   vss  sky130_fd_pr__nfet_01v8  w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 xm9b   rstb  rst   vdd   vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm10   vgp   rst   vgn   vss  sky130_fd_pr__nfet_01v8  w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58                   $ virtual grounds together, both near vcmi
+xm10p  vgp   rst   vcmi  vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                   $ virtual grounds to vcmi, or their common mode takes 30 clocks to return
+xm10n  vgn   rst   vcmi  vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm11a  outp  rst   outn  vss  sky130_fd_pr__nfet_01v8  w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58                   $ outputs together, must overpower the open-loop OTA
 xm11b  outp  rstb  outn  vdd  sky130_fd_pr__pfet_01v8_lvt w=8    l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58              $ lvt, mid-rail at ss_cold
 .ends integ1_sc

@@ -22,9 +22,9 @@ set size(xm6b)  {1    0.15}
 set size(xm6c)  {1    0.15}
 set size(xm6d)  {1    0.15}
 set size(xm7a)  {0.65 0.15}
-set size(xm7b)  {1    0.15}
+set size(xm7b)  {0.42 12}
 set size(xm8a)  {0.65 0.15}
-set size(xm8b)  {1    0.15}
+set size(xm8b)  {0.42 12}
 
 # -----------------------------------------------------------------------------
 # Other switches, W and L
@@ -40,6 +40,8 @@ set size(xm2nr) {3    0.15}
 set size(xm9a)  {0.65 0.15}
 set size(xm9b)  {1    0.15}
 set size(xm10)  {4    0.15}
+set size(xm10p) {1    0.15}
+set size(xm10n) {1    0.15}
 set size(xm11a) {4    0.15}
 set size(xm11b) {8    0.35}
 set size(xm12p) {0.42 0.15}
@@ -72,7 +74,7 @@ set ay_p    50.5
 set ay_n    [expr {$ay_p + 81.43}]
 set row_y   29.5
 set x_first 9.0
-set width   165.5
+set width   198.5
 
 # =============================================================================
 # Drawing helpers
@@ -241,10 +243,10 @@ set xs_vgn  2.0
 set xs_outp 3.5
 set xs_vgp  5.0
 set xs_outn 6.455
-set xs_tpp  157.045
-set xs_bpp  158.5
-set xs_bpn  160.0
-set xs_tpn  161.5
+set xs_tpp  190.045
+set xs_bpp  191.5
+set xs_bpn  193.0
+set xs_tpn  194.5
 
 set ring_p [unit_array $ax $ay_p vgp tpp outn bpp $xs_vgp $xs_outn $xs_tpp $xs_bpp]
 set ring_n [unit_array $ax $ay_n vgn tpn outp bpn $xs_vgn $xs_outp $xs_tpn $xs_bpn]
@@ -265,6 +267,8 @@ set row {
     xm11b   pfet_01v8_lvt   outn    rstb    outp
     xm11a   nfet_01v8       outp    rst     outn
     xm10    nfet_01v8       vgp     rst     vgn
+    xm10p   nfet_01v8       vcmi    rst     vgp
+    xm10n   nfet_01v8       vgn     rst     vcmi
     xm2pr   nfet_01v8       vgn     rstb    spp
     xm2nr   nfet_01v8       spn     rstb    vgp
     xm16p   nfet_01v8       vgp     ph2     tgp
@@ -448,8 +452,8 @@ set spines [list \
     tpn  m4 $xs_tpn  [expr {$ay_n + 2.5 * $py}] \
     bpn  m3 $xs_bpn  [expr {$ay_n + 3 * $py + 2.5}]]
 
-set x_vss   163.2
-set x_vdd   164.6
+set x_vss   196.2
+set x_vdd   197.6
 set x_shield 33.5
 
 foreach {net y w} $tracks {
