@@ -6,10 +6,13 @@ CONFIG  := signoff/modulator.toml
 BENCHES := top_spectrum top_sine ota1_loop ota2_loop ota1_slew ota_op switch_sfdr \
            bias_startup comparator clock_gen int1_op
 CORNERS := tt ss_cold ff_hot
+LAYOUTS := build/layout/ota.gds
 PYTHON  ?= python3
 SIGNOFF ?= signoff
+MAGIC   ?= magic
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all check demo signoff rate tones switch_floor crossings clean $(BENCHES)
+.PHONY: all check demo layout signoff rate tones switch_floor crossings clean $(BENCHES)
 
 all: check
 
@@ -19,6 +22,18 @@ all: check
 check:
 	$(SIGNOFF) validate $(CONFIG)
 	$(PYTHON) -m pytest -q tests
+
+# -----------------------------------------------------------------------------
+# Layout, one Magic script a drawn cell
+# -----------------------------------------------------------------------------
+layout:
+	rm -f $(LAYOUTS)
+	$(MAKE) $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout && rm -f $@
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1 || (tail -20 build/layout/$*.log; exit 1)
+	test -s $@
 
 # -----------------------------------------------------------------------------
 # Whole modulator at tt, spectrum plot
