@@ -7,7 +7,8 @@
 * -----------------------------------------------------------------------------
 * Reference mirror
 * -----------------------------------------------------------------------------
-* 2 um fingers throughout, since the narrow-width shift of pfet_01v8 is large
+* 2 um fingers throughout, since the narrow-width shift of pfet_01v8 is large.
+* The layout ends the second mirror row with a shorted dummy on either side.
 xmref  ibias    ibias    vdd    vdd  sky130_fd_pr__pfet_01v8     w=12    l=2    nf=6   ad=3.48   as=3.48   pd=24.58  ps=24.58 $ 3 uA in OTA1, 1 uA in OTA2
 xmtail tail     ibias    vdd    vdd  sky130_fd_pr__pfet_01v8     w=64    l=2    nf=32  ad=18.56  as=18.56  pd=128.6  ps=128.6 $ 16 uA, Vdsat near 0.12 V for headroom at ss_cold
 xmnbf  nbias    ibias    vdd    vdd  sky130_fd_pr__pfet_01v8     w=10    l=2    nf=5   ad=2.9    as=2.9    pd=20.58  ps=20.58 $ load diode 2 uA plus the CMFB share 0.5 uA
@@ -16,10 +17,12 @@ xmcrf  cmref    ibias    vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=2    
 * -----------------------------------------------------------------------------
 * Input pair, n-well on the common source
 * -----------------------------------------------------------------------------
-xmip1  stage1p  inp      tail   tail sky130_fd_pr__pfet_01v8_lvt w=36    l=1.2         ad=10.44  as=10.44  pd=72.58  ps=72.58 $ lvt leaves the tail 0.45 V at ss_cold
-xmip2  stage1p  inp      tail   tail sky130_fd_pr__pfet_01v8_lvt w=36    l=1.2         ad=10.44  as=10.44  pd=72.58  ps=72.58
-xmin1  stage1n  inn      tail   tail sky130_fd_pr__pfet_01v8_lvt w=36    l=1.2         ad=10.44  as=10.44  pd=72.58  ps=72.58
-xmin2  stage1n  inn      tail   tail sky130_fd_pr__pfet_01v8_lvt w=36    l=1.2         ad=10.44  as=10.44  pd=72.58  ps=72.58
+* Each device is two finger pairs of 9 um, placed ABBA ABBA between shorted
+* dummies.
+xmip1  stage1p  inp      tail   tail sky130_fd_pr__pfet_01v8_lvt w=36    l=1.2  nf=4   ad=5.22   as=5.22   pd=37.16  ps=37.16 $ lvt leaves the tail 0.45 V at ss_cold
+xmip2  stage1p  inp      tail   tail sky130_fd_pr__pfet_01v8_lvt w=36    l=1.2  nf=4   ad=5.22   as=5.22   pd=37.16  ps=37.16
+xmin1  stage1n  inn      tail   tail sky130_fd_pr__pfet_01v8_lvt w=36    l=1.2  nf=4   ad=5.22   as=5.22   pd=37.16  ps=37.16
+xmin2  stage1n  inn      tail   tail sky130_fd_pr__pfet_01v8_lvt w=36    l=1.2  nf=4   ad=5.22   as=5.22   pd=37.16  ps=37.16
 
 * -----------------------------------------------------------------------------
 * First-stage loads
@@ -36,11 +39,12 @@ xmcrd  cmref    cmref    vss    vss  sky130_fd_pr__nfet_01v8     w=1     l=8    
 * Class-AB output stage
 * -----------------------------------------------------------------------------
 * gatep and gaten are reset to ibias in every ph1 and follow stage1p and
-* stage1n through Cb in ph2, so the PMOS pushes while the NMOS pulls.
-xmonp  outp     stage1p  vss    vss  sky130_fd_pr__nfet_01v8_lvt w=9     l=0.7         ad=2.61   as=2.61   pd=18.58  ps=18.58 $ lvt keeps stage1 low enough for the pair at ff_hot
-xmonn  outn     stage1n  vss    vss  sky130_fd_pr__nfet_01v8_lvt w=9     l=0.7         ad=2.61   as=2.61   pd=18.58  ps=18.58
-xmopp  outp     gatep    vdd    vdd  sky130_fd_pr__pfet_01v8     w=10    l=0.5         ad=2.9    as=2.9    pd=20.58  ps=20.58 $ 13 uA quiescent with its gate at ibias
-xmopn  outn     gaten    vdd    vdd  sky130_fd_pr__pfet_01v8     w=10    l=0.5         ad=2.9    as=2.9    pd=20.58  ps=20.58
+* stage1n through Cb in ph2, so the PMOS pushes while the NMOS pulls. Four
+* fingers a device keep the output stage within the height of the switch rows.
+xmonp  outp     stage1p  vss    vss  sky130_fd_pr__nfet_01v8_lvt w=9     l=0.7  nf=4   ad=1.305  as=1.958  pd=10.16  ps=15.24 $ lvt keeps stage1 low enough for the pair at ff_hot
+xmonn  outn     stage1n  vss    vss  sky130_fd_pr__nfet_01v8_lvt w=9     l=0.7  nf=4   ad=1.305  as=1.958  pd=10.16  ps=15.24
+xmopp  outp     gatep    vdd    vdd  sky130_fd_pr__pfet_01v8     w=10    l=0.5  nf=4   ad=1.45   as=2.175  pd=11.16  ps=16.74 $ 13 uA quiescent with its gate at ibias
+xmopn  outn     gaten    vdd    vdd  sky130_fd_pr__pfet_01v8     w=10    l=0.5  nf=4   ad=1.45   as=2.175  pd=11.16  ps=16.74
 xcbp   stage1p  gatep                sky130_fd_pr__cap_mim_m3_1    w=11.03 l=11.03                              $ 250 fF, ten times the PMOS gate
 xcbn   stage1n  gaten                sky130_fd_pr__cap_mim_m3_1    w=11.03 l=11.03
 xsgp1  gatep    ph1      ibias  vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.1218 as=0.1218 pd=1.42   ps=1.42  $ minimum, 0.4 pF to refresh
@@ -80,19 +84,5 @@ xs3na  refoutn  ph2      outn   vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 
 xs3nb  refoutn  ph2b     outn   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42  l=0.35        ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xs4na  refctln  ph2      cmctrl vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xs4nb  refctln  ph2b     cmctrl vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42  l=0.35        ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-
-* -----------------------------------------------------------------------------
-* Bottom-plate and wire estimates
-* -----------------------------------------------------------------------------
-* MIM bottom plates at 10 % of each capacitor
-cbgp   gatep    vss  25f     $ wire estimate, Cb
-cbgn   gaten    vss  25f     $ wire estimate, Cb
-cbop   outp     vss  100f    $ wire estimate, Cc and sense
-cbon   outn     vss  100f    $ wire estimate, Cc and sense
-cbrp   refoutp  vss  5f      $ wire estimate, Cr
-cbrn   refoutn  vss  5f      $ wire estimate, Cr
-cwsp   stage1p  vss  5f      $ wire estimate
-cwsn   stage1n  vss  5f      $ wire estimate
-cwcm   cmctrl   vss  5f      $ wire estimate
 
 .ends ota
