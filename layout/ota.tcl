@@ -169,6 +169,7 @@ set ymt 30.36 ; set ymn 30.94 ; set ymr 31.52
 # vertical metal3 trunks
 set t_ibias   1.0
 set t_outp    2.2
+set t_screen  3.15
 set t_gatep   6.0
 set t_s1p     15.405
 set t_refoutp 19.8
@@ -560,6 +561,16 @@ hwire m2 [expr {$p_outn - 0.19}] $width 25.0 1.0
 foreach t [list $t_gatep $t_gaten] {
     vwire m3 $t $yu4 38.2 0.4
     via2 $t $yu4
+}
+
+# A grounded metal3 screen runs between each output trunk and the gate
+# trunk and Cb plate beside it, then between Cb and Cc. Charge coupled from
+# the output onto the floating gatep node in ph2 would cost about 1 dB of gain.
+foreach s {-1 1} {
+    set x [expr {$xc + $s * ($xc - $t_screen)}]
+    vwire m3 $x $yvdd 51.2 0.4
+    foreach y [list $yvdd 26.9 35.0] { via12 $x $y }
+    rect m3 $x 50.8 [expr {$xc + $s * ($xc - 17.8)}] 51.2
 }
 
 # stage1p, stage1n: output gates, loads, pair, Rc and Cb top plates
