@@ -2,11 +2,8 @@
 # ota.tcl        layout of the two-stage class-AB OTA with SC CMFB
 # =============================================================================
 
-# Bands from the bottom: switches and output stage (T), load and input pair
-# (P), PMOS mirror (M), then the capacitors. The p half sits west of the axis
-# xc and the n half east of it. Pins of the abutment edge are metal2 wires
-# ending at x = width.
-
+# The generators name their cells from a random hash, so the seed is fixed to
+# keep the cell names the same from one build to the next.
 random seed 20261223
 set root [pwd]
 set gds  $root/build/layout/ota.gds
@@ -69,6 +66,8 @@ proc vtap {kind x y1 y2} {
 # -----------------------------------------------------------------------------
 # Device cells from the kit's generators, placed by the centre of the gate
 # -----------------------------------------------------------------------------
+# A generator centres its cell on the bounding box, which moves the gate when
+# the poly contact is on one side only, so the gate is found in each new cell.
 set cells [dict create]
 proc device {type x y params} {
     global cells
@@ -136,6 +135,10 @@ box values 0 0 0 0
 # -----------------------------------------------------------------------------
 # Floorplan
 # -----------------------------------------------------------------------------
+# Bands from the bottom: switches and output stage (T), loads and input pair
+# (P), PMOS mirror (M), then the capacitors. The p half lies west of the axis
+# xc and the n half east of it. The abutment pins are metal2 wires that end
+# at x = width, and nothing else comes within 0.5 um of that edge.
 set xc    29.6
 set width 62.8
 
