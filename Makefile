@@ -6,10 +6,13 @@ CONFIG  := signoff/modulator.toml
 BENCHES := top_spectrum top_sine ota1_loop ota2_loop ota1_slew ota_op switch_sfdr \
            bias_startup comparator clock_gen int1_op int1_resonator
 CORNERS := tt ss_cold ff_hot
+LAYOUTS := $(patsubst %,build/layout/%.gds,ota integ1_sc)
 PYTHON  ?= python3
 SIGNOFF ?= signoff
+MAGIC   ?= magic
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all check demo signoff rate tones switch_floor crossings layout clean $(BENCHES)
+.PHONY: all check demo layout signoff rate tones switch_floor crossings clean $(BENCHES)
 
 all: check
 
@@ -19,6 +22,19 @@ all: check
 check:
 	$(SIGNOFF) validate $(CONFIG)
 	$(PYTHON) -m pytest -q tests
+
+# -----------------------------------------------------------------------------
+# Layout, one Magic script a drawn cell
+# -----------------------------------------------------------------------------
+# Old GDS files go first, so every cell is drawn again.
+layout:
+	rm -f $(LAYOUTS)
+	$(MAKE) $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout && rm -f $@
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1 || (tail -20 build/layout/$*.log; exit 1)
+	test -s $@
 
 # -----------------------------------------------------------------------------
 # Whole modulator at tt, spectrum plot
@@ -78,24 +94,6 @@ crossings:
 # -----------------------------------------------------------------------------
 tones:
 	cd post && $(PYTHON) loop_tones.py
-
-# -----------------------------------------------------------------------------
-# Layout, one Magic script a drawn cell
-# -----------------------------------------------------------------------------
-MAGIC   ?= magic
-MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
-
-# Old GDS files go first, so every cell is drawn again.
-layout:
-	rm -f $(LAYOUTS)
-	$(MAKE) $(LAYOUTS)
-
-build/layout/%.gds: layout/%.tcl
-	mkdir -p build/layout
-	rm -f $@
-	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
-	@test -s $@ || { echo "$< did not write $@"; exit 1; }
 
 # -----------------------------------------------------------------------------
 # Sign-off, as CI runs it
