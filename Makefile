@@ -6,13 +6,13 @@ CONFIG  := signoff/modulator.toml
 BENCHES := top_spectrum top_sine ota1_loop ota2_loop ota1_slew ota_op switch_sfdr \
            bias_startup comparator clock_gen int1_op int1_resonator
 CORNERS := tt ss_cold ff_hot
-LAYOUTS := $(patsubst %,build/layout/%.gds,ota integ1_sc)
+LAYOUTS := $(patsubst %,build/layout/%.gds,ota integ1_sc integrator1)
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 MAGIC   ?= magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all check demo layout signoff rate tones switch_floor crossings clean $(BENCHES)
+.PHONY: all check demo layout merged signoff rate tones switch_floor crossings clean $(BENCHES)
 
 all: check
 
@@ -31,10 +31,24 @@ layout:
 	rm -f $(LAYOUTS)
 	$(MAKE) $(LAYOUTS)
 
+build/layout/integrator1.gds: build/layout/ota.gds build/layout/integ1_sc.gds
+
 build/layout/%.gds: layout/%.tcl
 	mkdir -p build/layout && rm -f $@
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1 || (tail -20 build/layout/$*.log; exit 1)
 	test -s $@
+
+# -----------------------------------------------------------------------------
+# Simulated netlists of the drawn leaves
+# -----------------------------------------------------------------------------
+# Magic writes each finger as a device, which costs a third of the top level's
+# run time, so the leaves are simulated with parallel fingers merged.
+merged: layout
+	$(SIGNOFF) extract $(CONFIG) ota integ1_sc
+	mkdir -p build/merged
+	for cell in ota integ1_sc; do \
+	    $(PYTHON) layout/merge_parallel.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
+	done
 
 # -----------------------------------------------------------------------------
 # Whole modulator at tt, spectrum plot

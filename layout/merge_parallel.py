@@ -6,8 +6,9 @@
 
 MOSFET fingers that share model, length, finger width and all four nets
 (source and drain in either order) become one device with nf fingers and the
-summed width and junction areas. Capacitors with both plates on one net
-(shorted dummies) are dropped. Every other element, parasitic capacitors
+summed width and junction areas. Capacitors with both plates on one net and
+MOSFETs with all four terminals on one net (shorted dummies, whose junctions
+sit at zero bias) are dropped. Every other element, parasitic capacitors
 included, is kept as it is.
 """
 
@@ -89,6 +90,8 @@ def merge(text):
         for key in ("w", "l"):
             if key not in parameters:
                 raise NetlistError(f"MOSFET without {key}: {card}")
+        if len(set(nets)) == 1:
+            continue
         fingers = parameters.get("nf", 1.0)
         drain, gate, source, body = nets
         key = (model, gate, body, *sorted((drain, source)), parameters["l"], parameters["w"] / fingers)

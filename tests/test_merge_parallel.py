@@ -45,6 +45,11 @@ def test_shorted_dummy_capacitor_goes_and_the_rest_stays():
     assert "Cw0 a vss 1.5e-15" in text
 
 
+def test_shorted_dummy_mosfet_goes():
+    text = merge_parallel.merge(HEAD + f"X1 a b c vss {FINGER}\nX2 vss vss vss vss {FINGER}\n" + TAIL)
+    assert [line.split()[0] for line in devices(text)] == ["X1"]
+
+
 def test_continuation_lines_are_joined():
     text = merge_parallel.merge(HEAD + "X1 a b c vss sky130_fd_pr__nfet_01v8\n+ w=2 l=0.5\n" + TAIL)
     assert float(parameters(devices(text)[0])["w"]) == pytest.approx(2)
