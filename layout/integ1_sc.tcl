@@ -144,6 +144,8 @@ set bot_h   [expr {$unit_w / 2.0 + 0.2}]
 set bot_w   [expr {-$unit_w / 2.0 - 0.93}]
 set bot_e   [expr {$unit_w / 2.0 + 0.93}]
 set via_bx  [expr {$capm_e + 0.515}]
+set strap_w [expr {$capm_e + 1.16}]
+set strap_e [expr {$capm_e + 1.64}]
 
 # =============================================================================
 # Unit arrays, one a side
@@ -153,7 +155,7 @@ set via_bx  [expr {$capm_e + 0.515}]
 # reach metal4 channels between rows, bottom plates reach metal2 tracks under
 # each row through via2 beside the MIM, dummies go to a metal3 ring on vss.
 proc unit_array {ax ay top samp bot sbot x_top x_bot x_samp x_sbot} {
-    global px py mim_unit capm_e plate_x plate_h bot_h bot_w bot_e via_bx
+    global px py mim_unit capm_e plate_x plate_h bot_h bot_w bot_e via_bx strap_w strap_e
 
     set ring_w [expr {$ax + $bot_w - 2.5}]
     set ring_e [expr {$ax + 9 * $px + $bot_e + 2.5}]
@@ -195,6 +197,15 @@ proc unit_array {ax ay top samp bot sbot x_top x_bot x_samp x_sbot} {
                         [expr {$x + $plate_x + 1}] [expr {$ych}]
             }
 
+            # east of Cs1, rows 1 and 4 join the channel beside Cs1 too
+            if {$c >= 6 && $r == 1} {
+                rect m4 [expr {$x + $plate_x - 1}] [expr {$y + $plate_h - 0.1}] \
+                        [expr {$x + $plate_x + 1}] [expr {$y + $py / 2.0}]
+            } elseif {$c >= 6 && $r == 4} {
+                rect m4 [expr {$x + $plate_x - 1}] [expr {$y - $py / 2.0}] \
+                        [expr {$x + $plate_x + 1}] [expr {$y - $plate_h + 0.1}]
+            }
+
             # bottom plate to its track
             if {$r == 1 || $r == 4} {
                 set t 0
@@ -214,12 +225,44 @@ proc unit_array {ax ay top samp bot sbot x_top x_bot x_samp x_sbot} {
     rect m3 [expr {$ring_e - 1}] $ring_s $ring_e $ring_n
 
     # top-plate channels
+    # No vgp channel runs along Cs1, because the 0.4 um from a channel to the
+    # Cs1 bottom plates gave 1.9 fF from bpp to vgp. The channels beside rows 2
+    # and 3 stop at columns 3 and 6, and their east parts reach the west end
+    # through the top plates of rows 1 and 4.
     set x_c8 [expr {$ax + 8 * $px + $plate_x + 1}]
     set x_c4 [expr {$ax + 4 * $px + $plate_x - 1}]
-    foreach k {0 1 3 4} {
+    set x_c3 [expr {$ax + 3 * $px + $plate_x + 1}]
+    set x_c6 [expr {$ax + 6 * $px + $plate_x - 1}]
+    foreach k {0 4} {
         hwire m4 [expr {$x_top - 0.5}] $x_c8 [expr {$ay + ($k + 0.5) * $py}] 1.0
     }
+    foreach k {1 3} {
+        hwire m4 [expr {$x_top - 0.5}] $x_c3 [expr {$ay + ($k + 0.5) * $py}] 1.0
+        hwire m4 $x_c6 $x_c8 [expr {$ay + ($k + 0.5) * $py}] 1.0
+    }
     hwire m4 $x_c4 [expr {$x_samp + 0.5}] [expr {$ay + 2.5 * $py}] 1.0
+
+    # The tpp channel is 1.28 um wide along Cs1, which adds 0.8 fF of fringe
+    # to each Cs1 and brings its wiring share to that of Ci1. Without it the
+    # extracted Cs1/Ci1 is 0.13 % low and int1_settle reads 0.09 %.
+    hwire m4 [expr {$ax + 4 * $px + $bot_w}] [expr {$ax + 5 * $px + $bot_e}] \
+             [expr {$ay + 2.5 * $py}] 1.28
+
+    # Cs1 screen
+    # Column 5 of Cs1 brings its bottom plate up on metal4 2 um from the Ci1
+    # top plates of column 6, which gave 0.8 fF from bpp to vgp. A strip on the
+    # Ci1 bottom plate net between them takes that coupling, and it reaches
+    # that net through the strap of the unit below or above.
+    set x_cs5    [expr {$ax + 5 * $px}]
+    set x_screen [expr {$x_cs5 + 7.3}]
+    foreach y_unit    [list [expr {$ay + $py}] [expr {$ay + 4 * $py}]] \
+            y_channel [list [expr {$ay + 1.5 * $py}] [expr {$ay + 3.5 * $py}]] \
+            y_end     [list [expr {$ay + 2 * $py + 5.4}] [expr {$ay + 3 * $py - 5.4}]] {
+        vwire m4 [expr {$x_cs5 + ($strap_w + $strap_e) / 2.0}] $y_unit $y_channel \
+                 [expr {$strap_e - $strap_w}]
+        hwire m4 [expr {$x_cs5 + $strap_w}] [expr {$x_screen + 0.3}] $y_channel 1.0
+        vwire m4 $x_screen $y_channel $y_end 0.6
+    }
 
     # bottom-plate tracks
     set x_b8 [expr {$ax + 8 * $px + $via_bx + 0.2}]
@@ -238,15 +281,18 @@ proc unit_array {ax ay top samp bot sbot x_top x_bot x_samp x_sbot} {
     return [list $ring_w $ring_s $ring_e $ring_n]
 }
 
-# spine x centres, west: vgn, outp, vgp, outn; east: tpp, bpp, bpn, tpn
+# spine x centres, west: vgn, outp, vgp, outn; east: tpp, tpn, bpp, bpn
+# The east spines keep metal4 and metal3 4 um apart. Side by side at 0.5 um
+# they added 2.5 fF to Cs1 on the p side and 5.1 fF on the n side, so Cs1/Ci1
+# read 0.25 % high and differed between the sides.
 set xs_vgn  2.0
 set xs_outp 3.5
 set xs_vgp  5.0
 set xs_outn 6.455
-set xs_tpp  190.045
-set xs_bpp  191.5
-set xs_bpn  193.0
-set xs_tpn  194.5
+set xs_tpp  187.5
+set xs_tpn  189.0
+set xs_bpp  193.0
+set xs_bpn  194.5
 
 set ring_p [unit_array $ax $ay_p vgp tpp outn bpp $xs_vgp $xs_outn $xs_tpp $xs_bpp]
 set ring_n [unit_array $ax $ay_n vgn tpn outp bpn $xs_vgn $xs_outp $xs_tpn $xs_bpn]
