@@ -240,7 +240,7 @@ proc unit_array {ax ay top samp bot sbot x_top x_bot x_samp x_sbot} {
         hwire m4 [expr {$x_top - 0.5}] $x_c3 [expr {$ay + ($k + 0.5) * $py}] 1.0
         hwire m4 $x_c6 $x_c8 [expr {$ay + ($k + 0.5) * $py}] 1.0
     }
-    hwire m4 $x_c4 [expr {$x_samp + 0.5}] [expr {$ay + 2.5 * $py}] 1.0
+    hwire m4 $x_c4 [expr {$x_samp + 0.3}] [expr {$ay + 2.5 * $py}] 1.0
 
     # The tpp channel is 1.28 um wide along Cs1, which adds 0.8 fF of fringe
     # to each Cs1 and brings its wiring share to that of Ci1. Without it the
@@ -282,17 +282,18 @@ proc unit_array {ax ay top samp bot sbot x_top x_bot x_samp x_sbot} {
 }
 
 # spine x centres, west: vgn, outp, vgp, outn; east: tpp, tpn, bpp, bpn
-# The east spines keep metal4 and metal3 4 um apart. Side by side at 0.5 um
-# they added 2.5 fF to Cs1 on the p side and 5.1 fF on the n side, so Cs1/Ci1
-# read 0.25 % high and differed between the sides.
+# The east spines keep metal4 and metal3 2.5 um apart, and the top-plate
+# spines 2.7 um from the DAC gate drives at the end of the switch row. Side by
+# side at 0.5 um, top and bottom spines added 2.5 fF to Cs1 on the p side and
+# 5.1 fF on the n side, so Cs1/Ci1 read 0.25 % high and differed between sides.
 set xs_vgn  2.0
 set xs_outp 3.5
 set xs_vgp  5.0
 set xs_outn 6.455
-set xs_tpp  187.5
-set xs_tpn  189.0
-set xs_bpp  193.0
-set xs_bpn  194.5
+set xs_tpp  190.2
+set xs_tpn  191.25
+set xs_bpp  194.35
+set xs_bpn  195.25
 
 set ring_p [unit_array $ax $ay_p vgp tpp outn bpp $xs_vgp $xs_outn $xs_tpp $xs_bpp]
 set ring_n [unit_array $ax $ay_n vgn tpn outp bpn $xs_vgn $xs_outp $xs_tpn $xs_bpn]
@@ -487,16 +488,16 @@ set x_shields 41.5
 # ports on the south edge, each on a metal3 stub up to its track
 set south {rst vcmi ph1d x2p ph1db ph2d ph2db x2n vrefn vrefp d db}
 
-# spines of the arrays: net, layer, x, top end
+# spines of the arrays: net, layer, x, top end, width
 set spines [list \
-    vgp  m4 $xs_vgp  [expr {$ay_p + 4.5 * $py}] \
-    outn m3 $xs_outn [expr {$ay_p + 4 * $py}] \
-    vgn  m4 $xs_vgn  [expr {$ay_n + 4.5 * $py}] \
-    outp m3 $xs_outp [expr {$ay_n + 4 * $py}] \
-    tpp  m4 $xs_tpp  [expr {$ay_p + 2.5 * $py}] \
-    bpp  m3 $xs_bpp  [expr {$ay_p + 3 * $py + 2.5}] \
-    tpn  m4 $xs_tpn  [expr {$ay_n + 2.5 * $py}] \
-    bpn  m3 $xs_bpn  [expr {$ay_n + 3 * $py + 2.5}]]
+    vgp  m4 $xs_vgp  [expr {$ay_p + 4.5 * $py}]     1.0 \
+    outn m3 $xs_outn [expr {$ay_p + 4 * $py}]       1.0 \
+    vgn  m4 $xs_vgn  [expr {$ay_n + 4.5 * $py}]     1.0 \
+    outp m3 $xs_outp [expr {$ay_n + 4 * $py}]       1.0 \
+    tpp  m4 $xs_tpp  [expr {$ay_p + 2.5 * $py}]     0.6 \
+    bpp  m3 $xs_bpp  [expr {$ay_p + 3 * $py + 2.5}] 0.6 \
+    tpn  m4 $xs_tpn  [expr {$ay_n + 2.5 * $py}]     0.6 \
+    bpn  m3 $xs_bpn  [expr {$ay_n + 3 * $py + 2.5}] 0.6]
 
 set x_vss   196.2
 set x_vdd   197.6
@@ -525,8 +526,8 @@ foreach net $south {
     lappend span($net) $xp
 }
 
-foreach {net layer xs ytop} $spines {
-    vwire $layer $xs $track($net) $ytop 1.0
+foreach {net layer xs ytop spine_width} $spines {
+    vwire $layer $xs $track($net) $ytop $spine_width
     if {$layer eq "m4"} {v3 $xs $track($net)}
     v2 $xs $track($net)
     lappend span($net) $xs
