@@ -242,9 +242,9 @@ proc unit_array {ax ay top samp bot sbot x_top x_bot x_samp x_sbot} {
     }
     hwire m4 $x_c4 [expr {$x_samp + 0.3}] [expr {$ay + 2.5 * $py}] 1.0
 
-    # The tpp channel is 1.28 um wide along Cs1, which adds 0.8 fF of fringe
-    # to each Cs1 and brings its wiring share to that of Ci1. Without it the
-    # extracted Cs1/Ci1 is 0.13 % low and int1_settle reads 0.09 %.
+    # The Cs1 channel widens to 1.28 um beside Cs1. That adds 0.8 fF of
+    # fringe to Cs1 and brings its wiring share to that of Ci1, where 1.0 um
+    # left the extracted Cs1/Ci1 0.13 % low.
     hwire m4 [expr {$ax + 4 * $px + $bot_w}] [expr {$ax + 5 * $px + $bot_e}] \
              [expr {$ay + 2.5 * $py}] 1.28
 
