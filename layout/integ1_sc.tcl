@@ -144,6 +144,8 @@ set bot_h   [expr {$unit_w / 2.0 + 0.2}]
 set bot_w   [expr {-$unit_w / 2.0 - 0.93}]
 set bot_e   [expr {$unit_w / 2.0 + 0.93}]
 set via_bx  [expr {$capm_e + 0.515}]
+set strap_w [expr {$capm_e + 1.16}]
+set strap_e [expr {$capm_e + 1.64}]
 
 # =============================================================================
 # Unit arrays, one a side
@@ -153,7 +155,7 @@ set via_bx  [expr {$capm_e + 0.515}]
 # reach metal4 channels between rows, bottom plates reach metal2 tracks under
 # each row through via2 beside the MIM, dummies go to a metal3 ring on vss.
 proc unit_array {ax ay top samp bot sbot x_top x_bot x_samp x_sbot} {
-    global px py mim_unit capm_e plate_x plate_h bot_h bot_w bot_e via_bx
+    global px py mim_unit capm_e plate_x plate_h bot_h bot_w bot_e via_bx strap_w strap_e
 
     set ring_w [expr {$ax + $bot_w - 2.5}]
     set ring_e [expr {$ax + 9 * $px + $bot_e + 2.5}]
@@ -195,6 +197,15 @@ proc unit_array {ax ay top samp bot sbot x_top x_bot x_samp x_sbot} {
                         [expr {$x + $plate_x + 1}] [expr {$ych}]
             }
 
+            # east of Cs1, rows 1 and 4 join the channel beside Cs1 too
+            if {$c >= 6 && $r == 1} {
+                rect m4 [expr {$x + $plate_x - 1}] [expr {$y + $plate_h - 0.1}] \
+                        [expr {$x + $plate_x + 1}] [expr {$y + $py / 2.0}]
+            } elseif {$c >= 6 && $r == 4} {
+                rect m4 [expr {$x + $plate_x - 1}] [expr {$y - $py / 2.0}] \
+                        [expr {$x + $plate_x + 1}] [expr {$y - $plate_h + 0.1}]
+            }
+
             # bottom plate to its track
             if {$r == 1 || $r == 4} {
                 set t 0
@@ -214,12 +225,44 @@ proc unit_array {ax ay top samp bot sbot x_top x_bot x_samp x_sbot} {
     rect m3 [expr {$ring_e - 1}] $ring_s $ring_e $ring_n
 
     # top-plate channels
+    # No vgp channel runs along Cs1, because the 0.4 um from a channel to the
+    # Cs1 bottom plates gave 1.9 fF from bpp to vgp. The channels beside rows 2
+    # and 3 stop at columns 3 and 6, and their east parts reach the west end
+    # through the top plates of rows 1 and 4.
     set x_c8 [expr {$ax + 8 * $px + $plate_x + 1}]
     set x_c4 [expr {$ax + 4 * $px + $plate_x - 1}]
-    foreach k {0 1 3 4} {
+    set x_c3 [expr {$ax + 3 * $px + $plate_x + 1}]
+    set x_c6 [expr {$ax + 6 * $px + $plate_x - 1}]
+    foreach k {0 4} {
         hwire m4 [expr {$x_top - 0.5}] $x_c8 [expr {$ay + ($k + 0.5) * $py}] 1.0
     }
-    hwire m4 $x_c4 [expr {$x_samp + 0.5}] [expr {$ay + 2.5 * $py}] 1.0
+    foreach k {1 3} {
+        hwire m4 [expr {$x_top - 0.5}] $x_c3 [expr {$ay + ($k + 0.5) * $py}] 1.0
+        hwire m4 $x_c6 $x_c8 [expr {$ay + ($k + 0.5) * $py}] 1.0
+    }
+    hwire m4 $x_c4 [expr {$x_samp + 0.3}] [expr {$ay + 2.5 * $py}] 1.0
+
+    # The Cs1 channel widens to 1.28 um beside Cs1. That adds 0.8 fF of
+    # fringe to Cs1 and brings its wiring share to that of Ci1, where 1.0 um
+    # left the extracted Cs1/Ci1 0.13 % low.
+    hwire m4 [expr {$ax + 4 * $px + $bot_w}] [expr {$ax + 5 * $px + $bot_e}] \
+             [expr {$ay + 2.5 * $py}] 1.28
+
+    # Cs1 screen
+    # Column 5 of Cs1 brings its bottom plate up on metal4 2 um from the Ci1
+    # top plates of column 6, which gave 0.8 fF from bpp to vgp. A strip on the
+    # Ci1 bottom plate net between them takes that coupling, and it reaches
+    # that net through the strap of the unit below or above.
+    set x_cs5    [expr {$ax + 5 * $px}]
+    set x_screen [expr {$x_cs5 + 7.3}]
+    foreach y_unit    [list [expr {$ay + $py}] [expr {$ay + 4 * $py}]] \
+            y_channel [list [expr {$ay + 1.5 * $py}] [expr {$ay + 3.5 * $py}]] \
+            y_end     [list [expr {$ay + 2 * $py + 5.4}] [expr {$ay + 3 * $py - 5.4}]] {
+        vwire m4 [expr {$x_cs5 + ($strap_w + $strap_e) / 2.0}] $y_unit $y_channel \
+                 [expr {$strap_e - $strap_w}]
+        hwire m4 [expr {$x_cs5 + $strap_w}] [expr {$x_screen + 0.3}] $y_channel 1.0
+        vwire m4 $x_screen $y_channel $y_end 0.6
+    }
 
     # bottom-plate tracks
     set x_b8 [expr {$ax + 8 * $px + $via_bx + 0.2}]
@@ -238,15 +281,19 @@ proc unit_array {ax ay top samp bot sbot x_top x_bot x_samp x_sbot} {
     return [list $ring_w $ring_s $ring_e $ring_n]
 }
 
-# spine x centres, west: vgn, outp, vgp, outn; east: tpp, bpp, bpn, tpn
+# spine x centres, west: vgn, outp, vgp, outn; east: tpp, tpn, bpp, bpn
+# The east spines keep metal4 and metal3 2.5 um apart, and the top-plate
+# spines 2.7 um from the DAC gate drives at the end of the switch row. Side by
+# side at 0.5 um, top and bottom spines added 2.5 fF to Cs1 on the p side and
+# 5.1 fF on the n side, so Cs1/Ci1 read 0.25 % high and differed between sides.
 set xs_vgn  2.0
 set xs_outp 3.5
 set xs_vgp  5.0
 set xs_outn 6.455
-set xs_tpp  190.045
-set xs_bpp  191.5
-set xs_bpn  193.0
-set xs_tpn  194.5
+set xs_tpp  190.2
+set xs_tpn  191.25
+set xs_bpp  194.35
+set xs_bpn  195.25
 
 set ring_p [unit_array $ax $ay_p vgp tpp outn bpp $xs_vgp $xs_outn $xs_tpp $xs_bpp]
 set ring_n [unit_array $ax $ay_n vgn tpn outp bpn $xs_vgn $xs_outp $xs_tpn $xs_bpn]
@@ -441,16 +488,16 @@ set x_shields 41.5
 # ports on the south edge, each on a metal3 stub up to its track
 set south {rst vcmi ph1d x2p ph1db ph2d ph2db x2n vrefn vrefp d db}
 
-# spines of the arrays: net, layer, x, top end
+# spines of the arrays: net, layer, x, top end, width
 set spines [list \
-    vgp  m4 $xs_vgp  [expr {$ay_p + 4.5 * $py}] \
-    outn m3 $xs_outn [expr {$ay_p + 4 * $py}] \
-    vgn  m4 $xs_vgn  [expr {$ay_n + 4.5 * $py}] \
-    outp m3 $xs_outp [expr {$ay_n + 4 * $py}] \
-    tpp  m4 $xs_tpp  [expr {$ay_p + 2.5 * $py}] \
-    bpp  m3 $xs_bpp  [expr {$ay_p + 3 * $py + 2.5}] \
-    tpn  m4 $xs_tpn  [expr {$ay_n + 2.5 * $py}] \
-    bpn  m3 $xs_bpn  [expr {$ay_n + 3 * $py + 2.5}]]
+    vgp  m4 $xs_vgp  [expr {$ay_p + 4.5 * $py}]     1.0 \
+    outn m3 $xs_outn [expr {$ay_p + 4 * $py}]       1.0 \
+    vgn  m4 $xs_vgn  [expr {$ay_n + 4.5 * $py}]     1.0 \
+    outp m3 $xs_outp [expr {$ay_n + 4 * $py}]       1.0 \
+    tpp  m4 $xs_tpp  [expr {$ay_p + 2.5 * $py}]     0.6 \
+    bpp  m3 $xs_bpp  [expr {$ay_p + 3 * $py + 2.5}] 0.6 \
+    tpn  m4 $xs_tpn  [expr {$ay_n + 2.5 * $py}]     0.6 \
+    bpn  m3 $xs_bpn  [expr {$ay_n + 3 * $py + 2.5}] 0.6]
 
 set x_vss   196.2
 set x_vdd   197.6
@@ -479,8 +526,8 @@ foreach net $south {
     lappend span($net) $xp
 }
 
-foreach {net layer xs ytop} $spines {
-    vwire $layer $xs $track($net) $ytop 1.0
+foreach {net layer xs ytop spine_width} $spines {
+    vwire $layer $xs $track($net) $ytop $spine_width
     if {$layer eq "m4"} {v3 $xs $track($net)}
     v2 $xs $track($net)
     lappend span($net) $xs
