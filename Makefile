@@ -44,7 +44,7 @@ build/layout/%.gds: layout/%.tcl
 # Magic writes each finger as a device, which costs a third of the top level's
 # run time, so the leaves are simulated with parallel fingers merged.
 merged: layout
-	$(SIGNOFF) extract $(CONFIG) ota integ1_sc
+	$(SIGNOFF) extract layout/extract.toml ota integ1_sc
 	mkdir -p build/merged
 	for cell in ota integ1_sc; do \
 	    $(PYTHON) layout/merge_parallel.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
