@@ -81,10 +81,11 @@ xcin27 vgn  outp  sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 * Resonator, Cg from X2
 * -----------------------------------------------------------------------------
 * Switched like Cs2 but not crossed, so each clock moves X1 by -g X2. The
-* 1.2 um square gives g of 4.6e-4 to 5.6e-4 over the capacitor corners, inside
-* 4e-4 to 6e-4, so its perimeter share and its switches' parasitics don't matter.
-xcgp   tgp   bgp   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2
-xcgn   tgn   bgn   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2
+* 1.16 um square gives g of 4.4e-4 to 5.5e-4 over the capacitor corners with
+* the drawn cell's wiring, inside 4e-4 to 6e-4, so its perimeter share and its
+* switches' parasitics don't matter.
+xcgp   tgp   bgp   sky130_fd_pr__cap_mim_m3_1 w=1.16 l=1.16
+xcgn   tgn   bgn   sky130_fd_pr__cap_mim_m3_1 w=1.16 l=1.16
 xm12p  bgp   ph1d  x2p   vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42            $ 4 fF, minimum devices
 xm13p  bgp   ph1db x2p   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42        $ lvt: X2 sits mid-rail
 xm12n  bgn   ph1d  x2n   vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -134,9 +135,9 @@ xm6b   nd2   db    vss   vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15 ad=0.29 as=
 xm6c   rnb   ph2d  vdd   vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm6d   rnb   db    vdd   vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm7a   ln   rpb   vss   vss  sky130_fd_pr__nfet_01v8  w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88               $ n side to vrefn with d high
-xm7b   ln   rpb   vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=12   ad=0.1218 as=0.1218 pd=1.42 ps=1.42               $ weak pull-up, xm4n turns on slowly
+xm7b   ln   rpb   vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=4      ad=0.1218 as=0.1218 pd=1.42 ps=1.42               $ weak pull-up, xm4n turns on slowly
 xm8a   lp   rnb   vss   vss  sky130_fd_pr__nfet_01v8  w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88               $ p side to vrefn with db high
-xm8b   lp   rnb   vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=12   ad=0.1218 as=0.1218 pd=1.42 ps=1.42               $ weak pull-up, xm4p turns on slowly
+xm8b   lp   rnb   vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=4      ad=0.1218 as=0.1218 pd=1.42 ps=1.42               $ weak pull-up, xm4p turns on slowly
 
 * -----------------------------------------------------------------------------
 * Reset

@@ -22,9 +22,9 @@ set size(xm6b)  {1    0.15}
 set size(xm6c)  {1    0.15}
 set size(xm6d)  {1    0.15}
 set size(xm7a)  {0.65 0.15}
-set size(xm7b)  {0.42 12}
+set size(xm7b)  {0.42 4}
 set size(xm8a)  {0.65 0.15}
-set size(xm8b)  {0.42 12}
+set size(xm8b)  {0.42 4}
 
 # -----------------------------------------------------------------------------
 # Other switches, W and L
@@ -59,7 +59,8 @@ set size(xm16n) {0.42 0.15}
 # Capacitors
 # -----------------------------------------------------------------------------
 set unit_w  11.03
-set cg_w    1.2
+set cg_w    1.16
+set cs_trim 1.28
 
 # Unit pitch keeps unrelated metal3 1.34 um from every MIM (capm.11) and leaves
 # a 2.56 um metal4 channel between rows for the top-plate wires.
@@ -74,7 +75,7 @@ set ay_p    50.5
 set ay_n    [expr {$ay_p + 81.43}]
 set row_y   29.5
 set x_first 9.0
-set width   198.5
+set width   182.5
 
 # =============================================================================
 # Drawing helpers
@@ -131,7 +132,7 @@ cellname rename (UNNAMED) integ1_sc
 set mim_unit [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 \
                   w $unit_w l $unit_w]
 # The generator's 2 um floor is only its default, so Cg is made without the
-# parameter check. 1.2 um stays above capm.1 (1.0 um).
+# parameter check. 1.16 um stays above capm.1 (1.0 um).
 set mim_cg   [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 \
                   w $cg_w l $cg_w wmin 1.0 lmin 1.0]
 
@@ -155,7 +156,7 @@ set strap_e [expr {$capm_e + 1.64}]
 # reach metal4 channels between rows, bottom plates reach metal2 tracks under
 # each row through via2 beside the MIM, dummies go to a metal3 ring on vss.
 proc unit_array {ax ay top samp bot sbot x_top x_bot x_samp x_sbot} {
-    global px py mim_unit capm_e plate_x plate_h bot_h bot_w bot_e via_bx strap_w strap_e
+    global px py mim_unit cs_trim capm_e plate_x plate_h bot_h bot_w bot_e via_bx strap_w strap_e
 
     set ring_w [expr {$ax + $bot_w - 2.5}]
     set ring_e [expr {$ax + 9 * $px + $bot_e + 2.5}]
@@ -242,11 +243,10 @@ proc unit_array {ax ay top samp bot sbot x_top x_bot x_samp x_sbot} {
     }
     hwire m4 $x_c4 [expr {$x_samp + 0.3}] [expr {$ay + 2.5 * $py}] 1.0
 
-    # The Cs1 channel widens to 1.28 um beside Cs1. That adds 0.8 fF of
-    # fringe to Cs1 and brings its wiring share to that of Ci1, where 1.0 um
-    # left the extracted Cs1/Ci1 0.13 % low.
+    # The Cs1 channel widens beside Cs1, which adds fringe to Cs1 and trims
+    # a1 of the extracted integrator with the drawn OTA to its 4/28.
     hwire m4 [expr {$ax + 4 * $px + $bot_w}] [expr {$ax + 5 * $px + $bot_e}] \
-             [expr {$ay + 2.5 * $py}] 1.28
+             [expr {$ay + 2.5 * $py}] $cs_trim
 
     # Cs1 screen
     # Column 5 of Cs1 brings its bottom plate up on metal4 2 um from the Ci1
@@ -290,10 +290,10 @@ set xs_vgn  2.0
 set xs_outp 3.5
 set xs_vgp  5.0
 set xs_outn 6.455
-set xs_tpp  190.2
-set xs_tpn  191.25
-set xs_bpp  194.35
-set xs_bpn  195.25
+set xs_tpp  174.2
+set xs_tpn  175.25
+set xs_bpp  178.35
+set xs_bpn  179.25
 
 set ring_p [unit_array $ax $ay_p vgp tpp outn bpp $xs_vgp $xs_outn $xs_tpp $xs_bpp]
 set ring_n [unit_array $ax $ay_n vgn tpn outp bpn $xs_vgn $xs_outp $xs_tpn $xs_bpn]
@@ -499,8 +499,8 @@ set spines [list \
     tpn  m4 $xs_tpn  [expr {$ay_n + 2.5 * $py}]     0.6 \
     bpn  m3 $xs_bpn  [expr {$ay_n + 3 * $py + 2.5}] 0.6]
 
-set x_vss   196.2
-set x_vdd   197.6
+set x_vss   180.2
+set x_vdd   181.6
 set x_shield 33.5
 
 foreach {net y w} $tracks {

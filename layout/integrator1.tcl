@@ -12,7 +12,9 @@ gds read build/layout/ota.gds
 gds read build/layout/integ1_sc.gds
 
 load integrator1 -silent
-cellname rename integrator1 integrator1
+
+# Magic's internal unit, in um
+set unit 0.005
 
 proc place {cellname instance x y} {
     box values ${x}um ${y}um ${x}um ${y}um
@@ -57,8 +59,11 @@ proc strap {x1 x2 y1 y2 width} {
 # -----------------------------------------------------------------------------
 # Placement and straps
 # -----------------------------------------------------------------------------
-set ota_width 62.8
-set sc_x      65.8
+load ota
+select top cell
+set ota_width [expr {[lindex [box values] 2] * $unit}]
+set sc_x      [expr {$ota_width + 3.0}]
+load integrator1
 place ota       xota 0     0
 place integ1_sc xsc  $sc_x 0
 
@@ -81,23 +86,38 @@ foreach {net y1 y2 width} $straps {
 # -----------------------------------------------------------------------------
 # Ports
 # -----------------------------------------------------------------------------
-#   name    layer   x                   y
-set ports [list \
-    ibias   m2      0.1                 1.11 \
-    vcm     m2      0.1                 1.69 \
-    ph1b    m2      0.1                 5.71 \
-    ph2b    m2      0.1                 6.29 \
-    vss     m2      64.3                2.0 \
-    ph1     m2      64.3                5.0 \
-    ph2     m2      64.3                7.0 \
-    vdd     m2      64.3                10.0 \
-    outp    m2      64.3                22.0 \
-    outn    m2      64.3                25.0 \
-    bpp     m2      [expr {$sc_x + 198.3}] 17.3 \
-    bpn     m2      [expr {$sc_x + 198.3}] 23.6]
-foreach {name x} {rst 13.825 vcmi 19.15 ph1d 86.825 x2p 88.1 ph1db 90.425 ph2d 94.025
-                  ph2db 97.625 x2n 102.5 vrefn 107.15 vrefp 113.4 d 122.825 db 155.675} {
-    lappend ports $name m3 [expr {$sc_x + $x}] 0.15
+# Ports of one leaf alone are labelled where the leaf labels them, so the
+# positions follow the leaf scripts.
+proc leaf_label {cell name} {
+    global unit
+    load $cell
+    box 0 0 0 0
+    findlabel $name
+    lassign [box values] x1 y1 x2 y2
+    if {$x1 == 0 && $y1 == 0 && $x2 == 0 && $y2 == 0} {
+        error "$cell has no label $name"
+    }
+    return [list [expr {($x1 + $x2) * $unit / 2.0}] [expr {($y1 + $y2) * $unit / 2.0}]]
+}
+
+#   cell        x offset    layer   ports
+set leaf_ports [list \
+    ota         0           m2      {ibias vcm ph1b ph2b} \
+    integ1_sc   $sc_x       m2      {bpp bpn} \
+    integ1_sc   $sc_x       m3      {rst vcmi ph1d x2p ph1db ph2d ph2db x2n vrefn vrefp d db}]
+set ports {}
+foreach {cell offset layer names} $leaf_ports {
+    foreach name $names {
+        lassign [leaf_label $cell $name] x y
+        lappend ports $name $layer [expr {$x + $offset}] $y
+    }
+}
+load integrator1
+
+# ports shared by both leaves, on the straps in the gap
+set x_gap [expr {$ota_width + 1.5}]
+foreach {name y} {vss 2.0 ph1 5.0 ph2 7.0 vdd 10.0 outp 22.0 outn 25.0} {
+    lappend ports $name m2 $x_gap $y
 }
 foreach {name layer x y} $ports {
     tag $name $layer $x $y
@@ -105,7 +125,7 @@ foreach {name layer x y} $ports {
 
 # virtual grounds, probed by benches
 foreach {name y} {vgp 14.0 vgn 16.0} {
-    box values 64.2um [expr {$y - 0.1}]um 64.4um [expr {$y + 0.1}]um
+    box values [expr {$x_gap - 0.1}]um [expr {$y - 0.1}]um [expr {$x_gap + 0.1}]um [expr {$y + 0.1}]um
     label $name c m2
 }
 
