@@ -12,7 +12,7 @@ SIGNOFF ?= signoff
 MAGIC   ?= magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all check demo layout merged signoff rate tones switch_floor crossings clean $(BENCHES)
+.PHONY: all check demo layout layout_figure merged signoff rate tones switch_floor crossings clean $(BENCHES)
 
 all: check
 
@@ -37,6 +37,10 @@ build/layout/%.gds: layout/%.tcl
 	mkdir -p build/layout && rm -f $@
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1 || (tail -20 build/layout/$*.log; exit 1)
 	test -s $@
+
+# PNG of the first integrator for the datasheet, drawn by KLayout
+layout_figure: build/layout/integrator1.gds
+	$(PYTHON_EXE) layout/plot_layout.py $< doc/figures/integrator1_layout.png
 
 # -----------------------------------------------------------------------------
 # Simulated netlists of the drawn leaves

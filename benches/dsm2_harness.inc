@@ -6,13 +6,12 @@
 .include $ROOT/cells/integrator2.spice
 .include $ROOT/cells/dsm2.spice
 
-* Gear integration at reltol 1e-3 with a 2 ns step limit runs 0.9 s a clock.
-* Trapezoidal integration at the same reltol ran twice as fast but put third
-* and fifth harmonics near -84 dBc into the 4160-clock spectrum, which gear
-* and a tenfold tighter reltol do not. trtol stays at its default, because a
-* looser one lets the comparator's regeneration fall inside one time step and
-* decide wrong.
-.options method=gear reltol=1e-3 klu bypass=1
+* Gear integration at reltol 1e-3. Trapezoidal integration ran twice as fast
+* but put third and fifth harmonics near -84 dBc into the 4160-clock spectrum.
+* chgtol 3e-14 and trtol 10 halve the time points against the defaults with the
+* same step residual and in-band harmonics. A trtol of 20 let the comparator's
+* regeneration fall inside one time step and decide wrong at ff_hot.
+.options method=gear reltol=1e-3 chgtol=3e-14 trtol=10 klu bypass=1
 
 .param tclk  = {1/fs}
 .param tstop = {(settle+nclk)*tclk}

@@ -14,7 +14,7 @@ top_sine: dsm2 with a -3 dBFS tone at fs/384
 
 .include $ROOT/benches/dsm2_harness.inc
 
-.tran 1n {tstop} 0 2n
+.tran 1n {tstop} 0 5n
 .save v(xdut.x1p) v(xdut.x1n) v(xdut.ph1) v(dout) i(vdd) i(vrp) i(vrn)
 
 .csparam t0     = {settle*tclk}

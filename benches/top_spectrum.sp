@@ -16,7 +16,7 @@ top_spectrum: dsm2 with a -3 dBFS tone at bin 3 of 4096
 
 .include $ROOT/benches/dsm2_harness.inc
 
-.tran 1n {tstop} 0 2n
+.tran 1n {tstop} 0 5n
 .save v(xdut.ph1) v(dout) i(vdd)
 
 .csparam t0   = {settle*tclk}
