@@ -49,14 +49,16 @@ foreach clock 42 43
     meas tran slo min v(x1$side) from=$&tkick to=$&tend
     if sf < s0
       let sx = shi
-      meas tran tx when v(x1$side)=$&shi from=$&tkick
+      let level = sx - 1e-4
+      meas tran tx when v(x1$side)=$&level rise=1 from=$&tkick
       let s20 = sx + 0.2*(sf - sx)
       let s80 = sx + 0.8*(sf - sx)
       meas tran t20 when v(x1$side)=$&s20 fall=1 from=$&tx
       meas tran t80 when v(x1$side)=$&s80 fall=1 from=$&tx
     else
       let sx = slo
-      meas tran tx when v(x1$side)=$&slo from=$&tkick
+      let level = sx + 1e-4
+      meas tran tx when v(x1$side)=$&level fall=1 from=$&tkick
       let s20 = sx + 0.2*(sf - sx)
       let s80 = sx + 0.8*(sf - sx)
       meas tran t20 when v(x1$side)=$&s20 rise=1 from=$&tx

@@ -46,6 +46,16 @@ schematic runs at tt unless a corner is named.
    benches are back on gear with a 2 ns step limit, and top_spectrum prints
    h3_dbc and h5_dbc.
 
+7. The resonator bench read g = 6.41e-4 on the extracted integ1_sc at tt,
+   against 5.19e-4 on the schematic, because X1 drifted by -0.5 mV a clock
+   just after reset and by -0.23 mV a clock 30 clocks later. Reset shorted
+   the virtual grounds together but left their common mode near 0.82 V, and
+   Cs1 returned it to vcmi by only an eighth a clock. The extracted top-plate
+   parasitics (tgp 2.3 fF to rst, tgn 3.3 fF to vss) turned that common-mode
+   error into a differential drift that changed with time. Two reset
+   switches now tie each virtual ground to vcmi. g then read 5.23e-4 with
+   equal drifts in both windows.
+
 1.2 OTA and bias
 ----------------
 
@@ -66,6 +76,18 @@ schematic runs at tt unless a corner is named.
    0.27 uA.
 6. Phase margin in the ph1 hold state was 55 deg with Rc of 6.5 kOhm. Rc of
    8.3 kOhm gives 62 deg in ph1 and 74 deg in ph2.
+
+7. On the loop benches the common-mode loop gain read -154 deg at 10 Hz
+   where the sign check wants 0. The held ph2 state leaves the virtual
+   grounds' common mode floating, so the input pair's positive common-mode
+   loop through Ci dominates at low frequency, which the clocked circuit
+   does not show. The benches now tie that common mode to vcmi through
+   1/(fs Cs), the resistance of the Cs top plates' return to vcmi each clock,
+   and cmctrl to its refresh level through 1 GOhm. The loops then read under
+   4 deg at 10 Hz and the margins moved by under 3 deg.
+8. One mismatch sample of ota1_loop at ss_cold found a false operating point
+   with vcmi at -0.64 V, which voided its run. vcmi now has a nodeset of
+   0.5 V in the loop benches.
 
 1.3 Input switch
 ----------------
@@ -95,6 +117,80 @@ schematic runs at tt unless a corner is named.
    delay keeps its long channels (4.38 to 7.05 ns).
 3. At a 0.5 ns step limit the measured clock edges moved by up to 0.3 ns, so
    the clock bench uses 0.1 ns.
+
+1.5 First integrator, DAC kick and settling
+-------------------------------------------
+
+1. ota1_slew read 58 V/us, the recovery from the DAC kick on the n side
+   alone, where the first stage can push only 8.7 V/us a side. It now takes
+   the worse side from the kick's extremum to the end of ph2, prints the rate
+   across Cc beside it, and prints the slew only when both steps land within
+   1 % of a1 (U - V).
+2. The first step after reset hid the depth of the kick and starved the tail
+   at ss_cold (step 2.7 % short), because reset left the virtual grounds'
+   common mode near 0.8 V (section 1.1, item 7). The benches step only after
+   30 clocks of operation.
+3. The fast NMOS DAC switch took the Cs1 top plates to -0.012 to -0.031 V
+   (new ota1_slew, schematic, three corners), charge rushing through the
+   top-plate switch. A long pull-up on the NMOS switch gate (xm7b, xm8b)
+   slows only its turn-on and spreads that charge over the first nanoseconds
+   of ph2. On the schematic 12 um gave a minimum of +0.094 to +0.110 V with
+   settling unchanged.
+4. With the drawn wiring on the DAC gates (lp 15.5 fF, ln 8.4 fF) the 12 um
+   pull-ups turned the switches on three times later, and the largest step
+   was 3.0 % short at the end of ph2 at ss_cold (ota1_slew, both leaves
+   extracted), so no slew figure was printed. The pull-ups are now 4 um
+   long: the step lands within 0.45 % at ss_cold and 0.61 % at ff_hot, and
+   the virtual grounds stay above +0.067 V.
+
+The run with OTA1's reference current halved (ota1_slew at tt with ib1_cut of
+1.5 uA, schematic, tail 15.6 to 7.7 uA) read a slew of 20.6 V/us against 25.1
+and a rate across Cc of 5.20 against 5.58 V/us. Neither halves, so after the
+kick the step does not slew. The output rate follows the current more than the
+rate across Cc, and the kick grows from 0.26 to 0.33 V, so the output stage is
+what limits the settling.
+
+1.6 Layout and extraction
+-------------------------
+
+1. The kit's draw procedures always draw at the origin, whatever the box.
+   Devices are made as cells with magic::gencell_makecell and placed with
+   getcell, and the scripts locate each gate in its new cell, because the
+   generator centres a cell on its bounding box.
+2. The first extracted OTA read 71.0 dB at tt against 72.97 dB on its
+   schematic. The output trunks coupled 2.1 and 1.8 fF into the class-AB
+   gate nodes, which carry only charge in ph2. Metal3 screens on vdd between
+   each output trunk and the gate trunk and Cb, and between Cb and Cc, bring
+   that to 0.86 and 0.80 fF and the gain to 72.0 dB.
+3. The generator's unused upper gate contact is 0.29 by 0.23 um of metal1,
+   under the metal1 area rule (117 errors in integ1_sc). The script widens
+   that pad to 0.29 by 0.365 um.
+4. tpp and tpn ran side by side (16.5 fF) and tpn beside the bpp track
+   (4.4 fF). Both top plates join the virtual grounds in ph2. They are now
+   parted and fenced with vss tracks (3.7 fF between them).
+5. The tgn track crossed every bottom-plate drop of the Cg switches, which
+   gave tgn-bgn 0.89 fF against 0.32 fF for tgp-bgp and raised g on one side.
+   Both Cg now sit west of their switches (0.32 and 0.31 fF).
+6. Magic counts each MIM's metal4 top plate over its metal3 bottom plate as
+   wiring on top of the device, about 12.7 fF a 250 fF unit. Cs1 and Ci1 are
+   made of the same unit, so their ratio holds, but absolute capacitances of
+   the extracted arrays read about 5 % high.
+7. Each Cs1 bottom plate coupled 2.89 fF to the virtual ground of its own
+   array, the crossed side, from the metal4 virtual-ground channels beside
+   the Cs1 plates and a bottom-plate strap 2 um from the next Ci1 plate. In
+   ph1 the bottom plate moves from the reference to the next input, and that
+   put (Cp/Ci1)(U[n+1] - V[n]) on X1, 0.41 mV for the largest step, so
+   int1_settle read 0.173 % at tt. The channels now stop short of Cs1, a strip
+   on the Ci1 bottom-plate net screens the last column, and 0.17 fF remains.
+   The crossed coupling had hidden 2.5 and 5.1 fF of excess Cs1 wiring on the
+   east spines, which now keep 2.5 um apart, and a wider Cs1 channel matches
+   the Cs1 wiring share to that of Ci1.
+8. With the drawn wiring g read 5.87e-4 at ss_cold, 2 % under its limit.
+   Cg is now 1.16 um square, which gives 4.35e-4 to 5.55e-4 over the
+   corners (int1_resonator, both leaves extracted).
+9. The 12 um pull-ups of section 1.5 did not fit the switch row, which runs
+   under the two arrays. The cell was widened by 26 um for them, and
+   narrowed again by 16 um when they became 4 um long.
 
 2 Simulation time
 =================
@@ -204,8 +300,78 @@ gear at reltol 1e-3 with a 2 ns step limit. At that rate top_spectrum takes
 about 60 minutes of CPU at tt and top_sine about 11 minutes a corner, both
 inside a CI run because signoff runs the benches side by side.
 
-2.1 CPU of each bench
---------------------
+2.1 Extracted top level
+-----------------------
+
+Magic writes every finger as its own device, which took the OTA from 37 to
+120 MOSFETs, and keeps the 56 shorted dummy units of each integ1_sc array. The
+leaves are therefore simulated on the project's own netlists (make merged),
+built from Magic's extraction by layout/merge_parallel.py, which merges
+parallel fingers into nf devices, drops the shorted dummies and keeps every
+other element. That brings the OTA to 45 devices and integ1_sc from 163 to
+107. The options were then compared on the 160-clock top_sine record at tt
+(settle 64, nclk 96) with both leaves extracted, three runs side by side, each
+signoff sim on the deck with only its options or netlists changed, on 23
+December 2026. The residual is that of section 2, from the written records.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlists
+     - Options
+     - Step limit
+     - CPU of 160 clocks
+     - Step residual, RMS
+   * - Magic's
+     - gear, reltol 1e-3
+     - 2 ns
+     - 221.9 s
+     - 23.8 uV
+   * - Magic's
+     - gear, reltol 1e-3, chgtol 3e-14
+     - 5 ns
+     - 159.9 s
+     - 18.3 uV
+   * - merged
+     - gear, reltol 1e-3, chgtol 3e-14
+     - 5 ns
+     - 109.8 s
+     - 25.9 uV
+   * - merged
+     - gear, reltol 1e-3, chgtol 3e-14
+     - 10 ns
+     - 106.7 s
+     - 20.8 uV
+   * - merged
+     - gear, reltol 1e-3, chgtol 5e-14
+     - 5 ns
+     - 91.4 s
+     - 22.8 uV
+   * - merged
+     - gear, reltol 1e-3, chgtol 3e-14, trtol 10
+     - 5 ns
+     - 83.3 s
+     - 22.7 uV
+
+The merged netlists save a third of the time, more than the fifth that signing
+off on them requires. On the schematic, chgtol of 1e-13 had halved the time
+but doubled the residual (67.7 against 23.0 uV), while itl4 of 40 and maxord
+of 3 changed nothing, so the rejected points were truncation rejections. A
+diagnostic run with a plain capacitor in place of the kit's MIM subcircuit,
+never used for a figure, ran 16 % faster.
+
+The last line was then run on the whole 4160-clock top_spectrum record at tt,
+both leaves extracted. It took 2307 s of CPU, 0.555 s a clock, and read an
+SNDR of 84.33 dB with in-band H3 and H5 at -104.0 and -92.0 dBc, against
+-89.1 and -85.1 dBc for the schematic run of the first cut. top_sine at
+ff_hot with the same options read a sampled X1 peak of 27.4 %, so the looser
+trtol made no wrong decisions there. The top-level benches use these options.
+At ss_cold the residual read about 100 uV with the old options and the new
+alike (101.8 and 112.2 uV), which came from the 12 um DAC pull-ups of section
+1.5 and not from the options.
+
+2.2 CPU of each bench
+---------------------
 
 The floor of switch_sfdr was taken with make switch_floor at tt, the same deck
 and tolerances with a resistor in place of each switch. It read an SFDR of

@@ -52,9 +52,10 @@ reading of the plan and the specification gave findings S1 to S3.
        so top_spectrum could pass the 30-minute run limit.
      - A 32-clock run of dsm2 at tt and ss_cold sets each bench's minutes.
        Few delay stages, only the needed nodes saved, and top-level options
-       chosen on the 4160-clock spectrum itself (gear, reltol 1e-3, tmax of
-       2 ns, 0.87 s a clock), because faster trapezoidal options made false
-       harmonics.
+       chosen on the 4160-clock spectrum itself, because faster trapezoidal
+       options made false harmonics. They are now gear, reltol 1e-3, chgtol
+       3e-14, trtol 10 and a 5 ns step limit on the extracted top level
+       (R18).
      - make rate, recorded in the design notes, with the CPU time of every
        bench from the CI run.
    * - R5
@@ -150,4 +151,94 @@ reading of the plan and the specification gave findings S1 to S3.
      - integrator1 is to be drawn as a layout cell placing both leaves, with
        DRC, LVS and extraction on that cell and its extracted netlist in the
        integrator benches.
-     - Not built yet: on the pending list with the other layout work.
+     - signoff/integrator1.toml: DRC, LVS, extraction and int1_step on the
+       drawn cell. The planted fault vg_swapped, which swaps the two
+       virtual-ground straps between the leaves, fails its LVS.
+
+2 Second round
+==============
+
+Findings R14 to R21 come from a second reading, of the changed plan (the
+resonator, the drawn first integrator) and of the first-cut netlists and
+benches, with ota1_slew run at tt and ss_cold. The table below gives each
+finding as the first section does.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R14
+     - high
+     - Nothing measured the resonator coefficient. Cg drawn crossed gives
+       g = -5e-4 and an open Cg g = 0, and every transistor row still passes.
+     - int1_resonator holds X2 at +0.4 V and then -0.4 V for 32 clocks each
+       with the decision alternating, and takes g with its sign from the
+       difference of the X1 drifts.
+     - Own row resonator_g, 4e-4 to 6e-4 at every corner, and the planted
+       fault cg_crossed (Cg's ph2 switches crossed in schematic and layout),
+       which reads g = -5.25e-4 at tt and fails it. The fault that moves the
+       model's SNDR comes with the model.
+   * - R15
+     - medium
+     - ota_op and int1_op read device parameters by name, which the extracted
+       netlist renumbers.
+     - ota_op takes the tail's Vds from node voltages and its Vdsat from a
+       replica device in the bench. int1_op forces 1 uA through each closed
+       switch and divides the drop between its nets.
+     - ota_op and int1_op at every corner on the extracted leaves.
+   * - R16
+     - medium
+     - A loop closed with the wrong sign reads the same gain and a phase
+       margin of 246 deg.
+     - The loop benches void their run unless the loop gain's phase at 10 Hz
+       lies within 10 deg of zero, and wrap the margin into -180 to 180 deg.
+       The held phase needed DC paths for the virtual grounds' common mode
+       and for cmctrl (design notes, section 1.2, item 7).
+     - The planted fault pair_swapped (gates of the input pair swapped in
+       schematic and layout) voids ota1_loop and fails ota1_pm.
+   * - R17
+     - medium
+     - The resonator's worst tone moves between 4.94 and 5.31 kHz with g, so
+       a few named tones read up to 0.75 dB high.
+     - The model's SNDR is to take every coherent bin from 4.4 to 5.4 kHz and
+       1 to 15 kHz in 1 kHz steps. post/loop_tones.py uses that tone set.
+     - make tones for the ideal loop. The model row is on the pending list.
+   * - R18
+     - medium
+     - Extraction writes every finger as a device, and the top level would
+       run about 79 minutes.
+     - The leaves are simulated on the project's netlists with parallel
+       fingers merged and shorted dummies dropped, built in CI from the
+       extraction. The top level runs gear with chgtol 3e-14, trtol 10 and
+       a 5 ns step limit.
+     - Design notes, section 2, with the CPU of every bench from the final
+       CI run.
+   * - R19
+     - high
+     - ota1_slew read the recovery from the DAC kick, on one side only.
+     - The slew is the worse side's, after the kick's extremum, printed only
+       when the step lands within 1 % of a1 (U - V), with the rate across Cc
+       beside it.
+     - ota1_slew at every corner on the extracted leaves, int1_step on the
+       drawn integrator1, and the halved-current run of the design notes,
+       section 1.5.
+   * - R20
+     - high
+     - At ss_cold the largest step was 3.5 % short 100 ns after ph2d, and no
+       row looked at settling.
+     - Most of that shortfall came from the first step after reset (design
+       notes, section 1.5, item 2). int1_settle gives the X1 error of six
+       steps at the end of ph2 and of the next ph1.
+     - Own row int1_settling, at most 0.1 % at every corner.
+   * - R21
+     - medium
+     - The DAC kick took a virtual ground and its Cs1 top plate below zero,
+       where the off switches conduct.
+     - The NMOS DAC switches turn on through 4 um long pull-ups, and reset
+       returns the virtual grounds to vcmi.
+     - Own row int1_vg_min, at least -0.05 V at every corner, from ota1_slew.
