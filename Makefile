@@ -116,8 +116,9 @@ tones:
 # -----------------------------------------------------------------------------
 # Sign-off, as CI runs it
 # -----------------------------------------------------------------------------
-signoff:
+signoff: merged
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run signoff/integrator1.toml
 
 clean:
 	rm -rf build

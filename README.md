@@ -6,13 +6,15 @@ front end of a hearing-aid chip on SKY130. It samples a differential input at
 is the input. The loop is a feedforward loop with input feedforward: the input
 and both integrator outputs are summed by a passive switched-capacitor adder
 ahead of the comparator, so each integrator carries only shaped quantization
-error and its OTA works with a small swing.
+error and its OTA works with a small swing. A small resonator capacitor Cg
+feeds X2 back into the first integrator, which moves the noise transfer
+function's zeros from DC to about 10 kHz.
 
 ```
  vinp,vinn --> boot_switch --> integ1_sc + ota --X1--> integ2_sc + ota --X2--+
-      |                           ^                      |                 |
-      |                           | V (DAC on Cs1)       |                 |
-      +--------------> adder <----+----------X1----------+<----------------+
+      |                           ^  ^                   |                 |
+      |              V (DAC on Cs1)  -g X2 (Cg) <--------+-----------------+
+      +--------------> adder <-------------------X1------+<----------------+
                          | U + 14 X1 + 14 X2
                          v
                      comparator (latch + SR) --> dout
@@ -20,9 +22,12 @@ error and its OTA works with a small swing.
 ```
 
 The circuits are hand-written SPICE on the kit's 1.8 V devices and
-cap_mim_m3_1, one cell a file in `cells/`. The reference, its common mode and
-the master clock come from the testbench. Everything else, bias included, is
-in the IP.
+cap_mim_m3_1, one cell a file in `cells/`. The first integrator is drawn: its
+OTA and its capacitor and switch cell are Magic scripts from the kit's device
+generators in `layout/`, and a third script places both by abutment in one
+cell, integrator1. Every bench that uses those two leaves simulates them
+extracted. The reference, its common mode and the master clock come from the
+testbench. Everything else, bias included, is in the IP.
 
 ## 1 Results
 
@@ -84,19 +89,26 @@ A fresh machine needs the tools listed in section 3. Then:
 
 | Command | What it does |
 |---|---|
-| `make demo` | runs the whole modulator at tt for 4160 clocks, prints its SNDR and writes `doc/figures/spectrum_tt.png` (about 60 CPU minutes) |
 | `make check` | validates the sign-off configuration and runs the tests of the measurement code |
-| `make BENCH-tt`, `-ss_cold`, `-ff_hot`, `-mc` | one bench at one corner, or over 10 mismatch samples |
-| `make tones` | SNDR of the ideal loop for -3 dBFS tones across the band |
-| `make signoff` | the whole sign-off, as CI runs it |
+| `make layout` | draws ota, integ1_sc and integrator1 with Magic into `build/layout/` |
+| `make merged` | extracts the two leaves and writes their simulated netlists, with parallel fingers merged, into `build/merged/` |
+| `make BENCH-tt`, `-ss_cold`, `-ff_hot`, `-mc` | one bench at one corner, or over 10 mismatch samples (after `make merged`) |
+| `make demo` | runs the whole modulator at tt for 4160 clocks, prints its SNDR and writes `doc/figures/spectrum_tt.png` (about 40 CPU minutes) |
+| `make tones` | worst SNDR of the ideal loop over the tone set, with and without the resonator |
+| `make crossings` | each block's shortest bench at the five crossings of `benches/crossings.toml` |
+| `make layout_figure` | writes `doc/figures/integrator1_layout.png` with KLayout |
+| `make signoff` | both sign-off configurations, as CI runs them |
 
 ## 3 Tools
 
-The project needs ngspice 45, the SKY130 kit in `$PDK_ROOT`, Python 3 with
-NumPy and pytest, gnuplot for the plots, and `signoff`, the sign-off command
+The project needs ngspice 45, Magic, Netgen and KLayout (with its Python
+module in `$PYTHON_EXE`), the SKY130 kit in `$PDK_ROOT`, Python 3 with NumPy
+and pytest, gnuplot for the plots, and `signoff`, the sign-off command
 installed on the design machines. `signoff run signoff/modulator.toml` judges
 every bench against the specification's limits, which are kept in
-`signoff/modulator.limits.toml`. Only a run whose last line is SIGNOFF PASS is
+`signoff/modulator.limits.toml`. `signoff run signoff/integrator1.toml` judges
+the drawn first integrator as one cell: DRC in KLayout and Magic, LVS,
+extraction and its slew bench. Only a run whose last line is SIGNOFF PASS is
 signed off. A figure or part not yet met stands in `signoff/pending`, with its
 reason, and CI prints that list.
 
@@ -105,8 +117,9 @@ reason, and CI prints that list.
 | Folder | Contents |
 |---|---|
 | `cells/` | one subcircuit a file, and the wrappers integrator1, integrator2 and dsm2 |
+| `layout/` | Magic scripts of the drawn cells, the netlist builder for the extracted leaves and the layout plot |
 | `benches/` | ngspice testbenches, one a file |
 | `post/` | measurement code that reads the benches' records |
-| `tests/` | tests of the measurement code |
+| `tests/` | tests of the measurement code and the netlist builder, planted faults |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `doc/` | design review, design notes and figures |
