@@ -148,8 +148,9 @@ set yl1 1.11 ; set yl2 1.69 ; set yl3 2.27 ; set yl4 2.85
 set yn   3.3   ;# bottom of the NMOS diffusions
 set yph1 5.0 ; set yph1b 5.71 ; set yph2b 6.29 ; set yph2 7.0
 set yp   7.6   ;# bottom of the PMOS diffusions
-set yu0 7.76 ; set yu1 8.61 ; set yu2 9.19 ; set yu3 9.77 ; set yu4 10.35
+set yu1 8.61 ; set yu2 9.19 ; set yu3 9.77 ; set yu4 10.35
 set yvdd 11.2  ;# vdd rail centre
+set yx   12.2  ;# outp crossing on metal4
 
 # transmission-gate columns, p half then n half
 set tgp {3.3 5.5 7.7 9.9 12.1}
@@ -295,7 +296,7 @@ tgdown $c4  1 $yl2            ;# vcm
 set xb [tgbridge $c5 $c4]     ;# refoutn
 via1 $xb $yl4
 hwire m2 [expr {$t_refoutn - 0.19}] [expr {$xb + 0.16}] $yl4 0.32
-tgup   $c5 -1 $yu0            ;# outn
+tgup   $c5 -1 $yu1            ;# outn
 
 hwire m2 0 [expr {[lindex $tgn 0] + 0.43}] $yl1 0.32
 hwire m2 0 [expr {[lindex $tgn 3] + 0.43}] $yl2 0.32
@@ -336,12 +337,12 @@ foreach x0 [list $xon $xop] {
 }
 via1 [strip [expr {$xop - 1.58}] 0.5 1] $yu1
 via1 [strip [expr {$xop - 1.58}] 0.5 3] $yu1
-via1 [strip [expr {$xon - 1.58}] 0.5 1] $yu0
-via1 [strip [expr {$xon - 1.58}] 0.5 3] $yu0
+via1 [strip [expr {$xon - 1.58}] 0.5 1] $yu1
+via1 [strip [expr {$xon - 1.58}] 0.5 3] $yu1
 hwire m2 [expr {[lindex $tgp 0] + 0.11}] [expr {[finger [expr {$xop - 1.58}] 0.5 1] + 0.16}] $yu4 0.32
 hwire m2 [expr {[finger [expr {$xon - 1.58}] 0.5 2] - 0.16}] [expr {[lindex $tgn 0] - 0.11}] $yu4 0.32
-hwire m2 [expr {$t_outp - 0.19}] [expr {$p_outp + 0.19}] $yu1 0.32
-hwire m2 [expr {[strip [expr {$xon - 1.58}] 0.5 1] - 0.16}] [expr {$p_outn + 0.19}] $yu0 0.32
+hwire m2 [expr {$t_outp - 0.19}] [expr {[strip [expr {$xop - 1.58}] 0.5 3] + 0.16}] $yu1 0.32
+hwire m2 [expr {[strip [expr {$xon - 1.58}] 0.5 1] - 0.16}] [expr {$p_outn + 0.19}] $yu1 0.32
 
 # -----------------------------------------------------------------------------
 # CMFB mirror, xmcm and its replica xmcrd
@@ -546,17 +547,23 @@ via2 $t_ibias 29.92
 via2 $t_ibias 32.0
 
 # outputs, to the Miller capacitor plates and the pins
-foreach {t ytrack s} [list $t_outp $yu1 -1 $t_outn $yu0 1] {
+foreach {t ytrack s} [list $t_outp $yu1 -1 $t_outn $yu1 1] {
     vwire m3 $t $ytrack 53.4 0.4
     via2 $t $ytrack
     rect m3 [expr {min($t, $xc + $s * 25.0)}] 53.0 [expr {max($t, $xc + $s * 25.0)}] 53.4
 }
-vwire m3 $p_outp $yu1 22.0 0.4
-via2 $p_outp $yu1
+
+# outp crosses to its pin on metal4 above band T. On metal2 beside the cmref
+# track it put 4.7 fF from outp alone onto the CMFB reference, which took the
+# int1_settle step error at tt from 0.05 to 0.13 %.
+via3 $t_outp $yx
+hwire m4 [expr {$t_outp - 0.2}] [expr {$p_outp + 0.2}] $yx 0.4
+via3 $p_outp $yx
+vwire m3 $p_outp $yx 22.0 0.4
 via2 $p_outp 22.0
 hwire m2 [expr {$p_outp - 0.19}] $width 22.0 1.0
-vwire m3 $p_outn $yu0 25.0 0.4
-via2 $p_outn $yu0
+vwire m3 $p_outn $yu1 25.0 0.4
+via2 $p_outn $yu1
 via2 $p_outn 25.0
 hwire m2 [expr {$p_outn - 0.19}] $width 25.0 1.0
 
