@@ -60,7 +60,7 @@ set size(xm16n) {0.42 0.15}
 # -----------------------------------------------------------------------------
 set unit_w  11.03
 set cg_w    1.16
-set cs_trim 1.28
+set cs_trim 1.14
 
 # Unit pitch keeps unrelated metal3 1.34 um from every MIM (capm.11) and leaves
 # a 2.56 um metal4 channel between rows for the top-plate wires.
@@ -207,15 +207,21 @@ proc unit_array {ax ay top samp bot sbot x_top x_bot x_samp x_sbot} {
                         [expr {$x + $plate_x + 1}] [expr {$y - $plate_h + 0.1}]
             }
 
-            # bottom plate to its track
+            # bottom plate to its track, Cs1 through the bridges below
+            if {$cs} continue
             if {$r == 1 || $r == 4} {
                 set t 0
-            } elseif {$cs} {
-                set t 2.5
             } else {
                 set t -2.5
             }
             v2 [expr {$x + $via_bx}] [expr {$y + $t}]
+
+            # east of Cs1, rows 2 and 3 drop to the track of row 1 or 4
+            if {$c >= 6 && $r == 2} {
+                vwire m2 [expr {$x + $via_bx}] [expr {$y - $py}] [expr {$y + $t}] 0.4
+            } elseif {$c >= 6 && $r == 3} {
+                vwire m2 [expr {$x + $via_bx}] [expr {$y + $t}] [expr {$y + $py}] 0.4
+            }
         }
     }
 
@@ -243,8 +249,8 @@ proc unit_array {ax ay top samp bot sbot x_top x_bot x_samp x_sbot} {
     }
     hwire m4 $x_c4 [expr {$x_samp + 0.3}] [expr {$ay + 2.5 * $py}] 1.0
 
-    # The Cs1 channel widens beside Cs1, which adds fringe to Cs1 and trims
-    # a1 of the extracted integrator with the drawn OTA to its 4/28.
+    # The Cs1 channel widens beside Cs1 to trim a1. It leaves a1 0.04 % high
+    # with an ideal amplifier, which the drawn OTA's finite gain takes back.
     hwire m4 [expr {$ax + 4 * $px + $bot_w}] [expr {$ax + 5 * $px + $bot_e}] \
              [expr {$ay + 2.5 * $py}] $cs_trim
 
@@ -265,18 +271,29 @@ proc unit_array {ax ay top samp bot sbot x_top x_bot x_samp x_sbot} {
     }
 
     # bottom-plate tracks
+    # No track runs under a plate of the other capacitor. Crossing tracks put
+    # 23 fF between each Cs1 bottom plate and the output on its Ci1, which
+    # carried the input step of mid ph1 onto X1 too late for the OTA to settle
+    # at ss_cold (0.07 % of the int1_settle step error).
     set x_b8 [expr {$ax + 8 * $px + $via_bx + 0.2}]
-    set x_b4 [expr {$ax + 4 * $px + $via_bx - 0.2}]
-    foreach r {1 2 3 4} t {0 -2.5 -2.5 0} {
+    set x_b3 [expr {$ax + 3 * $px + $via_bx + 0.2}]
+    foreach r {1 2 3 4} t {0 -2.5 -2.5 0} x_end [list $x_b8 $x_b3 $x_b3 $x_b8] {
         set y [expr {$ay + $r * $py + $t}]
-        hwire m2 [expr {$x_bot - 0.2}] $x_b8 $y 0.4
+        hwire m2 [expr {$x_bot - 0.2}] $x_end $y 0.4
         v2 $x_bot $y
     }
-    foreach r {2 3} {
-        set y [expr {$ay + $r * $py + 2.5}]
-        hwire m2 $x_b4 [expr {$x_sbot + 0.2}] $y 0.4
-        v2 $x_sbot $y
+
+    # Cs1 bottom plates, bridged across the channel between rows 2 and 3,
+    # leave on metal2 under the Cs1 top-plate channel
+    set y_cs [expr {$ay + 2.5 * $py}]
+    foreach c {4 5} {
+        set xv [expr {$ax + $c * $px + $via_bx}]
+        rect m3 [expr {$xv - 0.4}] [expr {$ay + 2 * $py + $bot_h - 0.1}] \
+                [expr {$xv + 0.4}] [expr {$ay + 3 * $py - $bot_h + 0.1}]
+        v2 $xv $y_cs
     }
+    hwire m2 [expr {$ax + 4 * $px + $via_bx - 0.2}] [expr {$x_sbot + 0.2}] $y_cs 0.4
+    v2 $x_sbot $y_cs
 
     return [list $ring_w $ring_s $ring_e $ring_n]
 }
@@ -495,9 +512,9 @@ set spines [list \
     vgn  m4 $xs_vgn  [expr {$ay_n + 4.5 * $py}]     1.0 \
     outp m3 $xs_outp [expr {$ay_n + 4 * $py}]       1.0 \
     tpp  m4 $xs_tpp  [expr {$ay_p + 2.5 * $py}]     0.6 \
-    bpp  m3 $xs_bpp  [expr {$ay_p + 3 * $py + 2.5}] 0.6 \
+    bpp  m3 $xs_bpp  [expr {$ay_p + 2.5 * $py + 0.3}] 0.6 \
     tpn  m4 $xs_tpn  [expr {$ay_n + 2.5 * $py}]     0.6 \
-    bpn  m3 $xs_bpn  [expr {$ay_n + 3 * $py + 2.5}] 0.6]
+    bpn  m3 $xs_bpn  [expr {$ay_n + 2.5 * $py + 0.3}] 0.6]
 
 set x_vss   180.2
 set x_vdd   181.6
