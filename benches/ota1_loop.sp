@@ -80,14 +80,20 @@ rcmr   scm    xota.cmctrl  1g
 * class-AB gates, refreshed to ibias in every ph1
 lgp    ib1    xota.gatep   1e12
 lgn    ib1    xota.gaten   1e12
-* virtual grounds at vcmi, differential output held near zero
-bvp    svp    0      v = v(vcmi) - 0.5*(v(outp) - v(outn))
-bvn    svn    0      v = v(vcmi) + 0.5*(v(outp) - v(outn))
+* virtual grounds at vcmi, differential output held near zero. The level
+* comes from a second bias_gen and not from vcmi itself, because integ1_sc's
+* reset switches join the virtual grounds to vcmi, and with the servo they
+* would admit an operating point with both below ground.
+xbref  en ibr1 ibr2 vcmir vdd 0 bias_gen
+xrr1   ibr1 ibr1 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 nf=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xrr2   ibr2 ibr2 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 nf=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
+bvp    svp    0      v = v(vcmir) - 0.5*(v(outp) - v(outn))
+bvn    svn    0      v = v(vcmir) + 0.5*(v(outp) - v(outn))
 lvp    svp    vgp    1e12
 lvn    svn    vgn    1e12
 * virtual-ground common mode at vcmi, slow and common mode only
-bgcp   gcp    0      v = v(vcmi) + 0.5*(v(vgp) - v(vgn))
-bgcn   gcn    0      v = v(vcmi) - 0.5*(v(vgp) - v(vgn))
+bgcp   gcp    0      v = v(vcmir) + 0.5*(v(vgp) - v(vgn))
+bgcn   gcn    0      v = v(vcmir) - 0.5*(v(vgp) - v(vgn))
 rgcp   vgp    gcp    244k
 rgcn   vgn    gcn    244k
 * cmctrl forcing for the common-mode run, 1e-21 F until then
@@ -96,6 +102,7 @@ vfc    fc     0      dc 0 ac 0
 
 .nodeset v(outp)=0.9 v(outn)=0.9 v(xota.stage1p)=0.6 v(xota.stage1n)=0.6
 + v(xota.cmctrl)=0.75 v(xota.nbias)=0.7 v(xota.tail)=1.0 v(vcmi)=0.5
++ v(vgp)=0.5 v(vgn)=0.5 v(xbias.vn)=0.6 v(xbias.vp)=1.0 v(ib1)=0.6 v(ib2)=0.6
 
 .control
 op

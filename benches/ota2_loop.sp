@@ -139,6 +139,7 @@ vfc    fc     0      dc 0 ac 0
 
 .nodeset v(outp)=0.9 v(outn)=0.9 v(xota.stage1p)=0.6 v(xota.stage1n)=0.6
 + v(xota.cmctrl)=0.75 v(xota.nbias)=0.7 v(xota.tail)=1.0 v(vcmi)=0.5
++ v(vgp)=0.5 v(vgn)=0.5 v(xbias.vn)=0.6 v(xbias.vp)=1.0 v(ib1)=0.6 v(ib2)=0.6
 
 .control
 op

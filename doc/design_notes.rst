@@ -85,9 +85,13 @@ schematic runs at tt unless a corner is named.
    1/(fs Cs), the resistance of the Cs top plates' return to vcmi each clock,
    and cmctrl to its refresh level through 1 GOhm. The loops then read under
    4 deg at 10 Hz and the margins moved by under 3 deg.
-8. One mismatch sample of ota1_loop at ss_cold found a false operating point
-   with vcmi at -0.64 V, which voided its run. vcmi now has a nodeset of
-   0.5 V in the loop benches.
+8. Mismatch samples of ota1_loop at ss_cold and ff_hot found a false
+   operating point with vcmi near -0.7 V, which voided their runs. The
+   bench's servo set the virtual grounds from vcmi, and once integ1_sc's
+   reset switches joined the virtual grounds to vcmi, those switches
+   conducted below ground and let the servo hold both there. The servo now
+   takes its level from a second bias_gen in the bench, and all 30 samples
+   over the three corners converge.
 
 1.3 Input switch
 ----------------
@@ -191,6 +195,19 @@ what limits the settling.
 9. The 12 um pull-ups of section 1.5 did not fit the switch row, which runs
    under the two arrays. The cell was widened by 26 um for them, and
    narrowed again by 16 um when they became 4 um long.
+10. With both leaves extracted, int1_settle read 0.090 % at tt and 0.148 %
+    at ss_cold against 0.028 % on the schematics, and the error of a step
+    depended on U. In the OTA the outp track ran the cell's width beside the
+    cmref track (4.7 fF against 0.23 fF for outn), so each output step reached
+    the CMFB reference from one side. outp now crosses to its pin on metal4
+    and both outputs pass cmref alike (1.43 and 1.29 fF). In integ1_sc the
+    bottom-plate tracks of Cs1 ran under the plates of Ci1, 22.8 fF from each
+    Cs1 bottom plate to the output its Ci1 drives, so the input change in ph1
+    kicked X1 late in the phase. No track now runs under a plate of the other
+    capacitor (7.9 fF left). The Cs1 trim then sets a1 0.042 % high with an
+    ideal amplifier, which cancels the drawn OTA's finite-gain loss of 0.04
+    to 0.06 %. int1_settle reads 0.011, 0.014 and 0.022 % at tt, ss_cold and
+    ff_hot.
 
 2 Simulation time
 =================
