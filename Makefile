@@ -99,7 +99,7 @@ switch_floor:
 # recorded in the design notes.
 CROSSINGS        := ss_hot,ff_cold,ff_hot_low,ss_cold_passives_low,ff_hot_passives_high
 CROSSING_BENCHES := bias_startup clock_gen comparator ota_op ota1_loop ota2_loop int1_op \
-                    int1_resonator switch_sfdr
+                    int1_resonator ota1_slew int1_settle switch_sfdr
 
 crossings:
 	for bench in $(CROSSING_BENCHES); do \

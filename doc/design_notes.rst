@@ -209,6 +209,82 @@ what limits the settling.
     to 0.06 %. int1_settle reads 0.011, 0.014 and 0.022 % at tt, ss_cold and
     ff_hot.
 
+1.7 Crossings
+-------------
+
+make crossings ran each block's shortest bench once at the five crossings of
+benches/crossings.toml: ss at 1.7 V and 70 C (ss_hot), ff at 1.9 V and 0 C
+(ff_cold), ff at 1.7 V and 70 C (ff_hot_low), ss at 1.7 V and 0 C with the
+passives low (ss_cold_passives_low), and ff at 1.9 V and 70 C with the
+passives high (ff_hot_passives_high). The runs of 23 December 2026 used
+commit eeb5cac with ota and integ1_sc extracted (build/merged) and the other
+cells as schematics, no mismatch. Every row was met at every crossing, so no
+block was mended and no crossing row was added. The lowest and highest figure
+over the five crossings, with the crossing of the worst:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and row
+     - Range over the crossings
+     - Worst at
+   * - bias_startup
+     - 0.587 to 0.955 us (at most 10)
+     - ss_hot
+   * - clock_gen, clock_gap
+     - 4.38 to 7.03 ns (4 to 8)
+     - ff_cold
+   * - clock_gen, delay of ph1 and ph2
+     - 1.64 to 2.82 ns and 1.66 to 2.85 ns (1.5 to 3)
+     - ff_cold, ss_hot
+   * - comparator, decision and margin
+     - 1 at all; 5.26 to 8.46 ns (at least 1)
+     - ff_cold
+   * - ota_op, tail headroom
+     - 0.394 to 1.028 V (at least 0.1)
+     - ss_cold_passives_low
+   * - ota_op, OTA1 and OTA2 current
+     - 50.5 to 72.5 uA and 18.2 to 27.8 uA
+     - ff_hot_low (highest)
+   * - ota1_loop, gain
+     - 65.83 to 72.77 dB (at least 60)
+     - ff_hot_passives_high
+   * - ota1_loop, PM and CM PM
+     - 92.7 to 98.7 deg and 63.7 to 72.6 deg
+     - ss_cold_passives_low
+   * - ota2_loop, PM and CM PM
+     - 86.2 to 89.0 deg and 62.9 to 71.8 deg
+     - ss_cold_passives_low
+   * - int1_op, DAC switch ron
+     - 782 to 1100 ohm (at most 2000)
+     - ss_hot
+   * - int1_op, int2 track ron
+     - 2230 to 9845 ohm (at most 19000)
+     - ss_cold_passives_low
+   * - int1_resonator, g
+     - 4.35e-4 to 5.54e-4 (4e-4 to 6e-4)
+     - ff_cold (lowest), ss_hot (highest)
+   * - ota1_slew, slew
+     - 11.88 to 37.29 V/us (at least 5)
+     - ss_cold_passives_low
+   * - ota1_slew, lowest virtual ground
+     - -0.013 to +0.146 V (at least -0.05)
+     - ff_hot_passives_high
+   * - int1_settle, error at the end of ph1
+     - 0.0058 to 0.0387 % (at most 0.1)
+     - ff_hot_passives_high
+   * - switch_sfdr
+     - 111.1 to 133.7 dB (at least 90)
+     - ff_cold
+
+The rate across Cc in ota1_slew ran from 3.80 V/us (ss_hot) to 6.42 V/us
+(ff_cold), and the kick from 0.215 to 0.349 V, the largest with the passives
+high at ff, where the virtual ground came closest to its limit. g follows
+the passives' corner and hardly the transistors': 4.35e-4 to 4.36e-4 at the
+three crossings with the passives low, 5.53e-4 and 5.54e-4 at the two with
+them high. Cg is a small MIM whose edge and wiring share do not scale with
+the corner as its area does.
+
 2 Simulation time
 =================
 
