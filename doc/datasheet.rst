@@ -13,11 +13,14 @@ both integrators carry only shaped quantization error. A passive
 switched-capacitor adder sums the input and the two integrator outputs ahead
 of a dynamic comparator. The circuits use the kit's 1.8 V devices and
 cap_mim_m3_1. The reference, its common mode and the master clock come from
-outside, and the bias is generated inside.
+outside, and the bias is generated inside. A small resonator capacitor feeds
+the second integrator's output back into the first, which moves the noise
+transfer function's zeros to about 10 kHz.
 
-Every figure in this datasheet is from transistor-level schematic
-simulation, with estimated wire loads and no extracted layout. No figure is
-taken from the model, which is not built yet.
+Every figure in this datasheet is from transistor-level simulation. The first
+integrator's OTA and capacitor cell are simulated extracted from their
+layout, OTA2 included, and the other cells are schematics with estimated wire
+loads. No figure is taken from the model, which is not built yet.
 
 2 Ports
 =======
@@ -69,10 +72,11 @@ The ports of the top cell dsm2 are listed below.
 =============
 
 The table below gives the figures of the sign-off run
-``signoff run signoff/modulator.toml`` of 22 December 2026 (CI run on a fresh
-clone of commit 4afe418), on the schematic. The corners are tt (1.8 V, 27 C),
-ss_cold
-(ss, 1.7 V, 0 C, high R and C) and ff_hot (ff, 1.9 V, 70 C, low R and C).
+``signoff run signoff/modulator.toml`` of 23 December 2026 (CI run on a fresh
+clone of commit 9eb651c). Every bench that uses the first integrator's OTA or
+its capacitor cell simulates both extracted from their layout, OTA2 included.
+The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, 0 C, high R and C) and
+ff_hot (ff, 1.9 V, 70 C, low R and C).
 
 .. list-table::
    :header-rows: 1
@@ -85,37 +89,37 @@ ss_cold
      - ff_hot
    * - SNDR, 4096 clocks, -3 dBFS at 3 kHz (dB)
      - at least 70
-     - 81.3
+     - 84.1
      - (not run)
      - (not run)
    * - Supply power, -3 dBFS tone (uW)
      - at most 300 at tt
-     - 137.4
-     - 101.9
-     - 202.2
+     - 161.6
+     - 120.9
+     - 233.2
    * - Gain error from a sinc3-filtered sine fit (%)
      - at most 1
-     - 0.040
-     - 0.035
-     - 0.055
+     - 0.016
+     - 0.006
+     - 0.006
    * - First-integrator swing, sampled, share of the reference (%)
      - at most 35
-     - 24.9
-     - 24.0
-     - 23.5
+     - 23.2
+     - 23.9
+     - 26.9
    * - First-integrator waveform peak, share of the reference (%)
      - (printed only)
-     - 76.0
-     - 66.8
-     - 82.3
+     - 37.3
+     - 34.5
+     - 43.0
    * - X1 step error left by a linear fit in U and V, RMS (uV)
      - (printed only)
-     - 21.1
-     - 23.2
-     - 25.3
+     - 19.8
+     - 21.8
+     - 22.5
    * - In-band H3 and H5, same record (dBc)
      - (printed only)
-     - -89.1, -85.1
+     - -94.0, -87.5
      - (not run)
      - (not run)
    * - Input switch SFDR, 5 kHz at -1 dBFS (dB)
@@ -125,19 +129,29 @@ ss_cold
      - 111.6
    * - OTA1 DC gain (dB)
      - at least 60
-     - 73.5
-     - 74.2
-     - 69.1
+     - 71.9
+     - 72.7
+     - 66.2
    * - OTA1 phase margin, differential and common mode (deg)
      - at least 60 and 45
-     - 74.2, 65.4
-     - 73.9, 65.0
-     - 74.2, 65.1
+     - 95.0, 68.6
+     - 96.1, 68.9
+     - 93.7, 67.7
    * - OTA1 slew rate (V/us)
      - at least 5
-     - 58.2
-     - 47.8
-     - 69.6
+     - 23.0
+     - 13.1
+     - 35.3
+   * - Resonator coefficient g
+     - 4e-4 to 6e-4
+     - 4.93e-4
+     - 5.55e-4
+     - 4.36e-4
+   * - First-integrator step error, end of ph1 (%)
+     - at most 0.1
+     - 0.011
+     - 0.014
+     - 0.022
    * - Bias start-up (us)
      - at most 10
      - 0.87
@@ -165,9 +179,14 @@ each DAC step, when the OTA output moves far beyond the sampled state.
 
 .. image:: figures/x1_tt.png
 
+The drawn first integrator is shown below (``make layout_figure``, KLayout),
+with the OTA on the left and the capacitor arrays and switches on the right.
+
+.. image:: figures/integrator1_layout.png
+
 5 Limitations
 =============
 
 The model rows (SNDR over corners, dynamic range, agreement of the model with
-the transistors), the control logic and the layout are not built yet.
+the transistors) and the control logic with its flow are not built yet.
 ``signoff/pending`` lists each of them, with the other open items.

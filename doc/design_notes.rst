@@ -474,10 +474,19 @@ deck.
 
 The rate run (make rate, top_sine with nclk of 32, 96 clocks with the 64 of
 settling) took 76.0 s at tt and 69.5 s at ss_cold with the chosen options,
-about 0.8 s a clock. The table below gives the CPU seconds of each bench in
-the CI run of 22 December 2026 on a fresh clone of commit 4afe418, read from
-the Total analysis time line that each deck prints. The run took 59 minutes of wall time on 8 cores,
-113 minutes of CPU in all, because signoff runs the benches side by side.
+about 0.8 s a clock, before the leaves were extracted. The extracted top
+level then ran 0.555 s a clock over the whole top_spectrum record (section
+2.1), against the target of 0.45 s.
+
+The table below gives the CPU seconds of each bench in the CI run of
+23 December 2026 on a fresh clone of commit 9eb651c, read from the Total
+analysis time line that each deck prints. Both configurations ran side by
+side, and the run took 2734 s (45.6 minutes) of wall time on 8 cores, inside
+the 59 minutes of the first cut but over the aim of 30 minutes. top_spectrum
+alone took 2495 s (0.60 s a clock) and sets the wall time. The planted
+faults reran their rows at every corner: cg_crossed took 320.9 s over three int1_resonator runs,
+pair_swapped 1.9 s and startup_disabled 0.4 s, and vg_swapped in
+integrator1.toml failed at LVS within 6 s.
 
 .. list-table::
    :header-rows: 1
@@ -488,57 +497,72 @@ the Total analysis time line that each deck prints. The run took 59 minutes of w
      - ff_hot (s)
      - Runs
    * - top_spectrum
-     - 3525
+     - 2495
      - (not run)
      - (not run)
      - 1
    * - top_sine
-     - 669.1
-     - 618.8
-     - 671.9
+     - 612.0
+     - 613.4
+     - 602.1
+     - 3
+   * - int1_step (integrator1.toml)
+     - 310.6
+     - 319.8
+     - 308.7
      - 3
    * - switch_sfdr
-     - 189.0
-     - 196.0
-     - 201.5
-     - 3 and 3 mismatch (565.7 s in all)
+     - 276.5
+     - 218.2
+     - 215.1
+     - 3 and 3 mismatch (621.5 s for the samples)
    * - ota1_slew
-     - 69.5
-     - 72.8
-     - 65.5
+     - 238.3
+     - 245.6
+     - 230.7
+     - 3
+   * - int1_settle
+     - 147.4
+     - 150.8
+     - 142.6
+     - 3
+   * - int1_resonator
+     - 117.1
+     - 113.5
+     - 114.7
      - 3
    * - comparator
-     - 14.2
-     - 12.1
-     - 12.1
-     - 3
-   * - clock_gen
-     - 2.93
-     - 2.86
-     - 3.16
+     - 12.6
+     - 12.0
+     - 12.4
      - 3
    * - ota_op
-     - 1.93
-     - 1.95
-     - 1.94
+     - 3.12
+     - 3.21
+     - 3.34
+     - 3
+   * - clock_gen
+     - 2.95
+     - 2.89
+     - 2.91
+     - 3
+   * - ota1_loop
+     - 2.58
+     - 1.73
+     - 1.40
+     - 3 and 10 mismatch (25.6 s for the samples)
+   * - ota2_loop
+     - 0.70
+     - 0.45
+     - 0.41
      - 3
    * - bias_startup
      - 0.11
      - 0.11
-     - 0.10
-     - 3
-   * - ota1_loop
-     - 0.06
-     - 0.07
-     - 0.05
-     - 3 and 10 mismatch (0.82 s in all)
-   * - ota2_loop
-     - 0.06
-     - 0.06
-     - 0.05
+     - 0.11
      - 3
    * - int1_op
-     - 0.01
-     - 0.01
-     - 0.01
+     - 0.02
+     - 0.02
+     - 0.02
      - 3

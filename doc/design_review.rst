@@ -161,7 +161,9 @@ reading of the plan and the specification gave findings S1 to S3.
 Findings R14 to R21 come from a second reading, of the changed plan (the
 resonator, the drawn first integrator) and of the first-cut netlists and
 benches, with ota1_slew run at tt and ss_cold. The table below gives each
-finding as the first section does.
+finding as the first section does. Its figures come from the CI run of
+23 December 2026 on a fresh clone of commit 9eb651c, in which every bench
+that uses ota or integ1_sc simulated them extracted.
 
 .. list-table::
    :header-rows: 1
@@ -182,7 +184,8 @@ finding as the first section does.
      - Own row resonator_g, 4e-4 to 6e-4 at every corner, and the planted
        fault cg_crossed (Cg's ph2 switches crossed in schematic and layout),
        which reads g = -5.25e-4 at tt and fails it. The fault that moves the
-       model's SNDR comes with the model.
+       model's SNDR comes with the model. CI run (extracted): g of 4.93e-4,
+       5.55e-4 and 4.36e-4 at tt, ss_cold and ff_hot.
    * - R15
      - medium
      - ota_op and int1_op read device parameters by name, which the extracted
@@ -190,7 +193,9 @@ finding as the first section does.
      - ota_op takes the tail's Vds from node voltages and its Vdsat from a
        replica device in the bench. int1_op forces 1 uA through each closed
        switch and divides the drop between its nets.
-     - ota_op and int1_op at every corner on the extracted leaves.
+     - ota_op and int1_op at every corner on the extracted leaves. CI run:
+       tail headroom 0.70, 0.46 and 0.95 V, DAC switch 918, 996 and 890 ohm
+       at tt, ss_cold and ff_hot.
    * - R16
      - medium
      - A loop closed with the wrong sign reads the same gain and a phase
@@ -200,14 +205,18 @@ finding as the first section does.
        The held phase needed DC paths for the virtual grounds' common mode
        and for cmctrl (design notes, section 1.2, item 7).
      - The planted fault pair_swapped (gates of the input pair swapped in
-       schematic and layout) voids ota1_loop and fails ota1_pm.
+       schematic and layout) voids ota1_loop and fails ota1_pm. CI run
+       (extracted): OTA1 margin 95.0, 96.1 and 93.7 deg, OTA2 87.5, 86.5 and
+       88.3 deg at tt, ss_cold and ff_hot.
    * - R17
      - medium
      - The resonator's worst tone moves between 4.94 and 5.31 kHz with g, so
        a few named tones read up to 0.75 dB high.
      - The model's SNDR is to take every coherent bin from 4.4 to 5.4 kHz and
        1 to 15 kHz in 1 kHz steps. post/loop_tones.py uses that tone set.
-     - make tones for the ideal loop. The model row is on the pending list.
+     - make tones for the ideal loop with the g of the CI run: worst tone
+       81.88 dB at ff_hot, 83.05 dB at tt, 82.77 dB at ss_cold, 78.12 dB
+       with g = 0. The model row is on the pending list.
    * - R18
      - medium
      - Extraction writes every finger as a device, and the top level would
@@ -216,8 +225,9 @@ finding as the first section does.
        fingers merged and shorted dummies dropped, built in CI from the
        extraction. The top level runs gear with chgtol 3e-14, trtol 10 and
        a 5 ns step limit.
-     - Design notes, section 2, with the CPU of every bench from the final
-       CI run.
+     - Design notes, section 2.2, with the CPU of every bench from the CI
+       run: top_spectrum 2495 s at tt (0.60 s a clock, extracted leaves),
+       2734 s of wall time for the whole of CI.
    * - R19
      - high
      - ota1_slew read the recovery from the DAC kick, on one side only.
@@ -226,7 +236,9 @@ finding as the first section does.
        beside it.
      - ota1_slew at every corner on the extracted leaves, int1_step on the
        drawn integrator1, and the halved-current run of the design notes,
-       section 1.5.
+       section 1.5. CI run: ota1_slew 23.0, 13.1 and 35.3 V/us (extracted
+       leaves), int1_step 22.5, 13.3 and 35.3 V/us (integrator1 extracted)
+       at tt, ss_cold and ff_hot.
    * - R20
      - high
      - At ss_cold the largest step was 3.5 % short 100 ns after ph2d, and no
@@ -234,7 +246,8 @@ finding as the first section does.
      - Most of that shortfall came from the first step after reset (design
        notes, section 1.5, item 2). int1_settle gives the X1 error of six
        steps at the end of ph2 and of the next ph1.
-     - Own row int1_settling, at most 0.1 % at every corner.
+     - Own row int1_settling, at most 0.1 % at every corner. CI run
+       (extracted): 0.011, 0.014 and 0.022 % at tt, ss_cold and ff_hot.
    * - R21
      - medium
      - The DAC kick took a virtual ground and its Cs1 top plate below zero,
@@ -242,3 +255,6 @@ finding as the first section does.
      - The NMOS DAC switches turn on through 4 um long pull-ups, and reset
        returns the virtual grounds to vcmi.
      - Own row int1_vg_min, at least -0.05 V at every corner, from ota1_slew.
+       CI run (extracted): +0.078, +0.114 and +0.064 V at tt, ss_cold and
+       ff_hot, and -0.013 V at the ff, 1.9 V, 70 C crossing with the
+       passives high.

@@ -54,7 +54,7 @@ def main():
             data.write(f"{f:.6e} {p:.3f}\n")
     script = GNUPLOT.format(png=png, data=data.name, low=frequency[1], high=params["fs"] / 2,
                             band=params["fs"] / (2 * top_spectrum.OSR),
-                            title=f"top_spectrum, tt, {bits.size} clocks, SNDR {sndr:.1f} dB (schematic)")
+                            title=f"top_spectrum, tt, {bits.size} clocks, SNDR {sndr:.1f} dB (first integrator extracted)")
     subprocess.run(["gnuplot"], input=script, text=True, check=True)
     os.remove(data.name)
     print(f"sndr_db = {sndr:.2f}")

@@ -47,7 +47,7 @@ def main():
         handle.close()
         files.append(handle.name)
     title = (f"top_sine, {corner}, -3 dBFS at fs/384: sampled peak {values['int1_swing_pct']:.1f} %, "
-             f"waveform peak {values['int1_wave_peak_pct']:.1f} % (schematic)")
+             f"waveform peak {values['int1_wave_peak_pct']:.1f} % (extracted)")
     os.makedirs(os.path.dirname(os.path.abspath(png)), exist_ok=True)
     script = GNUPLOT.format(png=png, wave=files[0], state=files[1], title=title)
     subprocess.run(["gnuplot"], input=script, text=True, check=True)

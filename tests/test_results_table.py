@@ -10,12 +10,12 @@ ROOT = os.path.join(os.path.dirname(__file__), "..")
 CASE = os.path.join("tests", "cases", "results_table")
 
 
-def table():
+def table(spec_folder=None):
     cwd = os.getcwd()
     os.chdir(ROOT)
     try:
         text = results_table.markdown(os.path.join(CASE, "config.toml"),
-                                      os.path.join(CASE, "values.csv"))
+                                      os.path.join(CASE, "values.csv"), spec_folder)
     finally:
         os.chdir(cwd)
     return {line.split(" | ")[0].strip("| "): line.split(" | ") for line in text.splitlines()[2:]}
@@ -47,3 +47,16 @@ def test_unmeasured_row_says_so():
     cells = table()["range"]
     assert cells[1] == "at least 88 (stretch)"
     assert cells[-1].startswith("not measured")
+
+
+def test_extracted_leaves_are_named_from_every_corner():
+    cells = table(CASE)
+    assert cells["gain"][-1].strip(" |") == "extracted integ1_sc and ota"
+    assert cells["gain_mismatch"][-1].strip(" |") == "extracted integ1_sc and ota"
+
+
+def test_schematic_bench_keeps_its_label():
+    cells = table(CASE)
+    assert cells["delay"][-1].strip(" |") == "schematic"
+    assert cells["range"][-1].strip(" |") == "not measured"
+    assert table()["gain"][-1].strip(" |") == "schematic"

@@ -1,0 +1,3 @@
+* clock_gen
+.subckt clock_gen a b
+.ends

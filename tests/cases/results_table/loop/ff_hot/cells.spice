@@ -1,0 +1,4 @@
+* ota, extracted by the project
+* ota
+.subckt ota a b
+.ends

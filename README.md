@@ -31,31 +31,36 @@ testbench. Everything else, bias included, is in the IP.
 
 ## 1 Results
 
-The table below holds every row of the sign-off from the CI run of
-22 December 2026 on a fresh clone of commit 4afe418 (`signoff run
-signoff/modulator.toml`, verdict SIGNOFF OPEN). Every figure is from
-transistor-level schematic simulation, with estimated wire loads and no
-extracted layout. The rows marked not measured belong to the model, the
-control logic and its flow, which are not built yet and stand in
-`signoff/pending`. The table was written by `post/results_table.py` from that
-run's `spec/values.csv`.
+The tables below hold every row of the sign-off from the CI run of
+23 December 2026 on a fresh clone of commit 9eb651c (`.ci/run`, 2734 s of
+wall time on 8 cores). `signoff run signoff/modulator.toml` ended in SIGNOFF
+OPEN, with the model, logic and flow rows open, and `signoff run
+signoff/integrator1.toml` in SIGNOFF PASS. Every figure is from a transistor
+simulation. The Source column names the leaves that a row's bench simulated
+on their netlists built from the layout (`make merged`, parallel fingers
+merged and every capacitance kept). The other cells of those benches, and
+every cell of the benches marked schematic, are schematics with estimated
+wire loads. The rows marked not measured belong to the model, the control
+logic and its flow, which are not built yet and stand in `signoff/pending`.
+The two tables of rows were written by `post/results_table.py` from that run's
+`spec/values.csv` and its netlists.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | Mismatch, worst | Source |
 |---|---|---|---|---|---|---|---|
-| top_sndr | at least 70 | dB | 81.31 |  |  |  | schematic |
+| top_sndr | at least 70 | dB | 84.07 |  |  |  | extracted integ1_sc and ota |
 | sndr | at least 80 | dB |  |  |  |  | not measured |
 | dr | at least 88 (stretch) | dB |  |  |  |  | not measured |
 | model_agreement | at most 10 | % |  |  |  |  | not measured |
-| int1_swing | at most 35 | % | 24.8877 | 23.9904 | 23.5012 |  | schematic |
-| top_gain_error | at most 1 | % | 0.0403 | 0.0351 | 0.0546 |  | schematic |
-| power | at most 300 | uW | 137.392 |  |  |  | schematic |
-| ota1_gain | at least 60 | dB | 73.5098 | 74.1546 | 69.0769 |  | schematic |
-| ota1_gain_mismatch | at least 60 | dB |  |  |  | 73.4731 (10 samples) | schematic |
-| ota1_pm | at least 60 | deg | 74.2132 | 73.9038 | 74.1842 |  | schematic |
-| ota1_cm_pm | at least 45 | deg | 65.4238 | 65.0412 | 65.0989 |  | schematic |
-| ota1_slew | at least 5 | V/us | 58.1784 | 47.7734 | 69.603 |  | schematic |
-| ota2_pm | at least 60 | deg | 82.1585 | 80.0041 | 83.9659 |  | schematic |
-| ota2_cm_pm | at least 45 | deg | 66.8914 | 65.5979 | 67.3975 |  | schematic |
+| int1_swing | at most 35 | % | 23.2332 | 23.8683 | 26.8855 |  | extracted integ1_sc and ota |
+| top_gain_error | at most 1 | % | 0.0164 | 0.0061 | 0.0055 |  | extracted integ1_sc and ota |
+| power | at most 300 | uW | 161.614 |  |  |  | extracted integ1_sc and ota |
+| ota1_gain | at least 60 | dB | 71.8905 | 72.6973 | 66.1923 |  | extracted integ1_sc and ota |
+| ota1_gain_mismatch | at least 60 | dB |  |  |  | 71.8025 (10 samples) | extracted integ1_sc and ota |
+| ota1_pm | at least 60 | deg | 94.9705 | 96.0588 | 93.6756 |  | extracted integ1_sc and ota |
+| ota1_cm_pm | at least 45 | deg | 68.5588 | 68.8624 | 67.653 |  | extracted integ1_sc and ota |
+| ota1_slew | at least 5 | V/us | 22.9729 | 13.0753 | 35.3339 |  | extracted integ1_sc and ota |
+| ota2_pm | at least 60 | deg | 87.4986 | 86.4696 | 88.3377 |  | extracted ota |
+| ota2_cm_pm | at least 45 | deg | 67.6087 | 66.876 | 67.6979 |  | extracted ota |
 | switch_sfdr | at least 90 | dB | 117.63 | 132.24 | 111.56 |  | schematic |
 | switch_sfdr_mismatch | at least 90 | dB |  |  |  | 118.67 (3 samples) | schematic |
 | bias_startup | at most 10 | us | 0.870953 | 1.26511 | 0.49196 |  | schematic |
@@ -64,9 +69,12 @@ run's `spec/values.csv`.
 | flow_violations | at most 0 |  |  |  |  |  | not measured |
 | flow_slack_slow | at least 0 | ns |  |  |  |  | not measured |
 | flow_slack_fast | at least 0 | ns |  |  |  |  | not measured |
-| ota_tail_headroom | at least 0.1 | V | 0.702864 | 0.464988 | 0.952469 |  | schematic |
-| dac_switch_ron | at most 2000 | ohm | 846.117 | 924.213 | 817.766 |  | schematic |
-| int2_track_ron | at most 19000 | ohm | 4834.1 | 10712.2 | 2153.52 |  | schematic |
+| ota_tail_headroom | at least 0.1 | V | 0.701619 | 0.4636 | 0.951131 |  | extracted ota |
+| dac_switch_ron | at most 2000 | ohm | 917.965 | 995.953 | 889.649 |  | extracted integ1_sc |
+| int2_track_ron | at most 19000 | ohm | 5111.37 | 9845.46 | 2280.28 |  | extracted integ1_sc |
+| resonator_g | at least 0.0004 and at most 0.0006 |  | 0.000493354 | 0.000554756 | 0.000435931 |  | extracted integ1_sc and ota |
+| int1_vg_min | at least -0.05 | V | 0.0783509 | 0.114452 | 0.0641328 |  | extracted integ1_sc and ota |
+| int1_settling | at most 0.1 | % | 0.0111473 | 0.0138847 | 0.0223424 |  | extracted integ1_sc and ota |
 | comparator_decision | at least 1 |  | 1.0 | 1.0 | 1.0 |  | schematic |
 | comparator_margin | at least 1 | ns | 6.6393 | 8.242 | 5.6572 |  | schematic |
 | clock_gap | at least 4 | ns | 5.518514 | 6.90662 | 4.720671 |  | schematic |
@@ -76,12 +84,32 @@ run's `spec/values.csv`.
 | clock_delay_ph2 | at least 1.5 | ns | 2.1248 | 2.761221 | 1.725989 |  | schematic |
 | clock_delay_ph2_max | at most 3 | ns | 2.155221 | 2.805338 | 1.765619 |  | schematic |
 
-The power row is judged at tt only. The same top_sine runs read 101.9 uW at
-ss_cold and 202.2 uW at ff_hot. The top_spectrum record of that run, a -3 dBFS
-tone at 3 kHz over 4096 clocks at tt, also gives in-band third and fifth
-harmonics of -89.1 and -85.1 dBc, which are the noise in those bins (the
-ideal loop reads -93.3 and -89.1 dBc). Its spectrum is
-`doc/figures/spectrum_tt.png`, described in `doc/datasheet.rst`.
+The drawn first integrator is judged as one cell, extracted by Magic with
+capacitance only, in `signoff/integrator1.toml`. That run passed DRC in
+KLayout and Magic, LVS and extraction, and its slew bench read:
+
+| Row | Limit | Unit | tt | ss_cold | ff_hot | Mismatch, worst | Source |
+|---|---|---|---|---|---|---|---|
+| integrator1_slew | at least 5 | V/us | 22.4916 | 13.2965 | 35.2601 |  | layout |
+
+The power row is judged at tt only. The same top_sine runs read 120.9 uW at
+ss_cold and 233.2 uW at ff_hot, and the reference supplied 1.7 uW at tt apart
+from the supply. The top_spectrum record, a -3 dBFS tone at 3 kHz over 4096
+clocks at tt, gives in-band third and fifth harmonics of -94.0 and -87.5 dBc.
+Its spectrum is `doc/figures/spectrum_tt.png`.
+
+The resonator keeps the ideal loop above 80 dB for every tone of the band
+(`make tones`, 65536 clocks, -3 dBFS, 1 to 15 kHz in 1 kHz steps and every
+bin from 4.4 to 5.4 kHz, `post/loop_tones.py` with each g). The worst tone
+is given in the table below for the g that int1_resonator measured in the run
+above. The SNDR row itself is judged on the model.
+
+| Resonator | g | Worst tone | Worst SNDR, ideal loop |
+|---|---|---|---|
+| none | 0 | 5312.5 Hz | 78.12 dB |
+| ff_hot | 4.359e-4 | 5312.5 Hz | 81.88 dB |
+| tt | 4.934e-4 | 5250.0 Hz | 83.05 dB |
+| ss_cold | 5.548e-4 | 5312.5 Hz | 82.77 dB |
 
 ## 2 Use
 
