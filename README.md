@@ -97,6 +97,7 @@ A fresh machine needs the tools listed in section 3. Then:
 | `make tones` | worst SNDR of the ideal loop over the tone set, with and without the resonator |
 | `make crossings` | each block's shortest bench at the five crossings of `benches/crossings.toml` |
 | `make layout_figure` | writes `doc/figures/integrator1_layout.png` with KLayout |
+| `make logic` | runs the controller's self-checking bench around the loop model and its reset test in Icarus, logs in `build/logic/` |
 | `make signoff` | both sign-off configurations, as CI runs them |
 
 ## 3 Tools
@@ -112,6 +113,9 @@ extraction and its slew bench. Only a run whose last line is SIGNOFF PASS is
 signed off. A figure or part not yet met stands in `signoff/pending`, with its
 reason, and CI prints that list.
 
+The controller's benches are compiled and run by Icarus Verilog 13
+(`iverilog -g2012`).
+
 ## 4 Layout of the repository
 
 | Folder | Contents |
@@ -119,6 +123,7 @@ reason, and CI prints that list.
 | `cells/` | one subcircuit a file, and the wrappers integrator1, integrator2 and dsm2 |
 | `layout/` | Magic scripts of the drawn cells, the netlist builder for the extracted leaves and the layout plot |
 | `benches/` | ngspice testbenches, one a file |
+| `tb/` | SystemVerilog testbenches of the controller and the script that runs them |
 | `post/` | measurement code that reads the benches' records |
 | `tests/` | tests of the measurement code and the netlist builder, planted faults |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
