@@ -175,6 +175,11 @@ if abs(cm_low_wrapped) < 10
 else
   echo "common-mode loop not negative at 10 Hz, run void"
 end
+
+* loop gain for the datasheet plot
+set wr_singlescale
+set wr_vecnames
+wrdata ota1_loop.txt dm_db dm_deg cm_db cm_deg
 rusage time
 .endc
 

@@ -55,35 +55,60 @@ def extracted_cells(spec_folder, bench):
     return sorted(names)
 
 
+# Command benches that simulate no transistor netlist of their own
+COMMAND_SOURCES = {"model": "model", "logic": "RTL in Icarus", "flow": "OpenROAD flow"}
+
+HEADER = ["Row", "Limit", "Unit", "tt", "ss_cold", "ff_hot", "Mismatch, worst", "Source"]
+
+
 def source(row, found, spec_folder):
     netlist = {entry["netlist"] for entry in found.values()}
     if not netlist:
         return "not measured"
+    bench = row["figure"].split(".")[0]
+    if bench in COMMAND_SOURCES:
+        return COMMAND_SOURCES[bench]
     if spec_folder is None:
         return ", ".join(sorted(netlist))
-    cells = extracted_cells(spec_folder, row["figure"].split(".")[0])
+    cells = extracted_cells(spec_folder, bench)
     if not cells:
         return ", ".join(sorted(netlist))
     return "extracted " + " and ".join(cells)
 
 
-def markdown(config, values_csv, spec_folder=None):
-    """The table; with the run's spec folder, rows whose benches simulated
-    extracted leaves name those leaves in place of the netlist column."""
+def table(config, values_csv, spec_folder=None):
+    """One list of cells a row. With the run's spec folder, rows whose benches
+    simulated extracted leaves name those leaves in place of the netlist."""
     values = measured(values_csv)
-    lines = ["| Row | Limit | Unit | tt | ss_cold | ff_hot | Mismatch, worst | Source |",
-             "|---|---|---|---|---|---|---|---|"]
+    lines = []
     for row in rows(config):
         found = values.get(row["name"], {})
         cells = [found[corner]["value"] if corner in found else "" for corner in CORNERS]
         samples = [entry for where, entry in found.items() if "sample" in where]
         spread = f"{worst(row, samples):g} ({len(samples)} samples)" if samples else ""
-        lines.append(f"| {row['name']} | {limit(row)} | {row.get('unit', '')} | "
-                     + " | ".join(cells) + f" | {spread} | {source(row, found, spec_folder)} |")
+        lines.append([row["name"], limit(row), row.get("unit", "")] + cells
+                     + [spread, source(row, found, spec_folder)])
+    return lines
+
+
+def markdown(config, values_csv, spec_folder=None):
+    lines = ["| " + " | ".join(HEADER) + " |", "|" + "---|" * len(HEADER)]
+    for cells in table(config, values_csv, spec_folder):
+        lines.append("| " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
+def rst(config, values_csv, spec_folder=None):
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for cells in [HEADER] + table(config, values_csv, spec_folder):
+        lines.append(f"   * - {cells[0]}")
+        lines += [f"     - {cell}" if cell else "     -" for cell in cells[1:]]
     return "\n".join(lines)
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3 or not os.path.exists(sys.argv[2]):
-        sys.exit("usage: results_table.py CONFIG VALUES_CSV")
-    print(markdown(sys.argv[1], sys.argv[2], os.path.dirname(sys.argv[2])))
+    arguments = [argument for argument in sys.argv[1:] if argument != "--rst"]
+    if len(arguments) != 2 or not os.path.exists(arguments[1]):
+        sys.exit("usage: results_table.py [--rst] CONFIG VALUES_CSV")
+    write = rst if "--rst" in sys.argv else markdown
+    print(write(arguments[0], arguments[1], os.path.dirname(arguments[1])))

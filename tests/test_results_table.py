@@ -60,3 +60,26 @@ def test_schematic_bench_keeps_its_label():
     assert cells["delay"][-1].strip(" |") == "schematic"
     assert cells["range"][-1].strip(" |") == "not measured"
     assert table()["gain"][-1].strip(" |") == "schematic"
+
+
+def test_model_rows_name_the_model(tmp_path):
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,unit,netlist\nrange,tt,90.1,dB,schematic\n")
+    cells = {line[0]: line for line in results_table.table(
+        os.path.join(ROOT, CASE, "config.toml"), str(values), str(tmp_path))}
+    assert cells["range"][3] == "90.1"
+    assert cells["range"][-1] == "model"
+
+
+def test_rst_table_has_a_row_for_each_spec_row():
+    cwd = os.getcwd()
+    os.chdir(ROOT)
+    try:
+        text = results_table.rst(os.path.join(CASE, "config.toml"),
+                                 os.path.join(CASE, "values.csv"), CASE)
+    finally:
+        os.chdir(cwd)
+    assert text.startswith(".. list-table::")
+    assert [line[7:] for line in text.splitlines() if line.startswith("   * - ")] == \
+        ["Row", "gain", "gain_mismatch", "delay", "range"]
+    assert "     - extracted integ1_sc and ota" in text.splitlines()
