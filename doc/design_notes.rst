@@ -285,6 +285,21 @@ three crossings with the passives low, 5.53e-4 and 5.54e-4 at the two with
 them high. Cg is a small MIM whose edge and wiring share do not scale with
 the corner as its area does.
 
+1.8 Controller benches
+----------------------
+
+1. The reset test released reset while the bench still held bit_in at X, so
+   dout read X on the first edge and the test counted 2 unknowns. The test
+   now drives en and the loop's decision one clock before the release.
+2. The overload cases of the logic bench counted resets over exactly 4 times
+   132 clocks. The fourth reset is recorded 1 ns after the edge that ends that
+   window, so both overload checks failed. The window is now 8 clocks longer.
+3. The planted run-counter fault (the counter counts through dsm_rst and
+   power-down) does not lock the loop up for good, as the review expected,
+   because the 8-bit counter wraps at 255. The mid-run recovery case returned
+   to normal within 512 clocks after 18 extra resets. The bench fails it
+   either way, in five named checks.
+
 2 Simulation time
 =================
 
