@@ -12,7 +12,7 @@ SIGNOFF ?= signoff
 MAGIC   ?= magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all check demo layout layout_figure merged signoff rate tones switch_floor crossings clean $(BENCHES)
+.PHONY: all check demo layout layout_figure merged signoff rate tones switch_floor crossings flow clean $(BENCHES)
 
 all: check
 
@@ -112,6 +112,12 @@ crossings:
 # -----------------------------------------------------------------------------
 tones:
 	cd post && $(PYTHON) loop_tones.py
+
+# -----------------------------------------------------------------------------
+# Controller through the stock OpenROAD flow, into build/flow
+# -----------------------------------------------------------------------------
+flow:
+	flow/run.sh
 
 # -----------------------------------------------------------------------------
 # Sign-off, as CI runs it

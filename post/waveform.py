@@ -80,7 +80,12 @@ def sample(time, signal, instants):
     return np.interp(instants, time, signal)
 
 
-def decisions(record, vdd, phase="xdut.ph1", output="dout", delay=100e-9):
+# dout is retimed on the rising clk edge, half a clock after ph1 falls, so each
+# bit is read a quarter of a clock after that edge.
+DOUT_DELAY = 0.75 / 4.096e6
+
+
+def decisions(record, vdd, phase="xdut.ph1", output="dout", delay=DOUT_DELAY):
     """Falling edges of ph1 and the bit decided at each, as +1 or -1."""
     time = record["time"]
     edges = crossings(time, column(record, phase), vdd / 2, falling=True)

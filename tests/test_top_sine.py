@@ -13,7 +13,7 @@ import loop
 
 ROOT = os.path.join(os.path.dirname(__file__), "..")
 FS = 4.096e6
-SETTLE = 64
+SETTLE = 128
 COUNT = 768
 AMP = 0.35355
 DECK = f""".param vdd=1.8
@@ -27,12 +27,13 @@ DECK = f""".param vdd=1.8
 """
 
 
-def synthetic(folder, sign=1.0, kick=0.0, gain=1.0, step_noise=0.0):
+def synthetic(folder, sign=1.0, kick=0.0, gain=1.0, step_noise=0.0, retimed=True):
     """A record built from the ideal loop: X1 held through each clock, one kick.
 
-    step_noise adds a white error of that RMS to every X1 step.
+    step_noise adds a white error of that RMS to every X1 step. dout changes on
+    the rising clock edge after each decision, or as ph1 falls if not retimed.
     """
-    clocks = SETTLE + COUNT
+    clocks = SETTLE + COUNT + 1
     n = np.arange(clocks)
     tclk = 1 / FS
     u = gain * 2 * AMP * np.sin(2 * np.pi * FS / 384 * (n + 0.5) * tclk)
@@ -44,15 +45,17 @@ def synthetic(folder, sign=1.0, kick=0.0, gain=1.0, step_noise=0.0):
     phase = (np.arange(clocks * points) % points) / points
     ph1 = np.where(phase < 0.5, 1.8, 0.0)
     state = np.where(phase < 0.5, x1[clock], x1[np.maximum(clock, 0)])
-    state[clocks * points // 2 + points // 2 + 2] += kick
-    dout = np.where(v[np.maximum(clock - (phase < 0.5), 0)] > 0, 1.8, 0.0)
+    middle = clocks * points // 2 + points // 2 + 2
+    state[middle] += np.copysign(kick, state[middle])
+    lag = 1 if retimed else (phase < 0.5)
+    dout = np.where(v[np.maximum(clock - lag, 0)] > 0, 1.8, 0.0)
     with open(os.path.join(folder, "top_sine.txt"), "w") as handle:
         handle.write("time v(xdut.x1p) v(xdut.x1n) v(xdut.ph1) v(dout)\n")
         for row in zip(t, 0.9 + state / 2, 0.9 - state / 2, ph1, dout):
             handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
     with open(os.path.join(folder, "run.sp"), "w") as handle:
         handle.write(DECK)
-    return 100 * np.max(np.abs(x1[SETTLE:]))
+    return 100 * np.max(np.abs(x1[SETTLE:-1]))
 
 
 def run_post(folder):
@@ -73,6 +76,15 @@ def test_sampled_swing_is_the_state_peak(tmp_path, sign):
     assert code == 0
     assert values["int1_swing_pct"] == pytest.approx(peak, abs=0.01)
     assert values["gain_error_pct"] < 0.05
+
+
+def test_retimed_and_direct_decisions_read_alike(tmp_path):
+    synthetic(tmp_path, retimed=False)
+    code, direct = run_post(tmp_path)
+    synthetic(tmp_path, retimed=True)
+    code_retimed, retimed = run_post(tmp_path)
+    assert code == 0 and code_retimed == 0
+    assert retimed == direct
 
 
 def test_kick_shows_in_the_waveform_peak_only(tmp_path):

@@ -13,14 +13,14 @@ import loop
 import spectrum
 
 ROOT = os.path.join(os.path.dirname(__file__), "..")
-SETTLE = 64
+SETTLE = 128
 COUNT = 4096
 POINTS = 8
 
 
 def synthetic(folder, amplitude=0.70711):
-    """A record of the ideal loop's decisions, with ph1 and dout as the deck saves them."""
-    clocks = SETTLE + COUNT
+    """A record of the ideal loop's decisions, with ph1 and the retimed dout as the deck saves them."""
+    clocks = SETTLE + COUNT + 1
     u = amplitude * np.sin(2 * np.pi * 3 / COUNT * np.arange(clocks))
     v, _, _ = loop.run(u)
     tclk = 1 / 4.096e6
@@ -29,7 +29,7 @@ def synthetic(folder, amplitude=0.70711):
     phase = (index % POINTS) / POINTS
     time = (index + 0.5) * tclk / POINTS
     ph1 = np.where(phase < 0.5, 1.8, 0.0)
-    dout = np.where(v[np.maximum(clock - (phase < 0.5), 0)] > 0, 1.8, 0.0)
+    dout = np.where(v[np.maximum(clock - 1, 0)] > 0, 1.8, 0.0)
     with open(os.path.join(folder, "top_spectrum.txt"), "w") as handle:
         handle.write("time v(xdut.ph1) v(dout)\n")
         for row in zip(time, ph1, dout):
@@ -37,7 +37,7 @@ def synthetic(folder, amplitude=0.70711):
     with open(os.path.join(folder, "run.sp"), "w") as handle:
         handle.write(f".param vdd=1.8\n.param fs = 4.096e6\n.param fin = {{3*fs/4096}}\n"
                      f".param settle = {SETTLE}\n.param nclk = {COUNT}\n")
-    return spectrum.sndr_db(v[SETTLE:], 3, COUNT // 256)
+    return spectrum.sndr_db(v[SETTLE:SETTLE + COUNT], 3, COUNT // 256)
 
 
 def run_post(folder):

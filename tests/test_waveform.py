@@ -45,6 +45,19 @@ def test_decisions_read_each_clock():
     assert list(bits) == [1.0, -1.0, 1.0, -1.0]
 
 
+def test_retimed_bit_belongs_to_the_edge_before():
+    tclk = 1 / 4.096e6
+    t = np.linspace(0, 6 * tclk, 60001)
+    ph1 = np.where((t % tclk) < tclk / 2, 1.8, 0.0)
+    decided = [1.0, -1.0, -1.0, 1.0, -1.0, 1.0]
+    clock = np.minimum((t // tclk).astype(int), 5)
+    # the bit of the edge in clock n appears on dout at the start of clock n + 1
+    dout = np.where(np.r_[[0.0], decided][clock] > 0, 1.8, 0.0)
+    edges, bits = waveform.decisions({"time": t, "ph1": ph1, "dout": dout}, 1.8, phase="ph1")
+    assert edges == pytest.approx((np.arange(5) + 0.5) * tclk, abs=1e-10)
+    assert list(bits) == decided[:5]
+
+
 def test_read_wrdata(tmp_path):
     path = tmp_path / "r.txt"
     write(path, ["time", "v(a)"], [np.arange(5.0), np.arange(5.0) * 2])

@@ -94,6 +94,7 @@ A fresh machine needs the tools listed in section 3. Then:
 | `make merged` | extracts the two leaves and writes their simulated netlists, with parallel fingers merged, into `build/merged/` |
 | `make BENCH-tt`, `-ss_cold`, `-ff_hot`, `-mc` | one bench at one corner, or over 10 mismatch samples (after `make merged`) |
 | `make demo` | runs the whole modulator at tt for 4160 clocks, prints its SNDR and writes `doc/figures/spectrum_tt.png` (about 40 CPU minutes) |
+| `make flow` | runs the controller through the stock OpenROAD flow into `build/flow/` and prints its violations and the slack at the slow and fast corners (about 5 minutes) |
 | `make tones` | worst SNDR of the ideal loop over the tone set, with and without the resonator |
 | `make crossings` | each block's shortest bench at the five crossings of `benches/crossings.toml` |
 | `make layout_figure` | writes `doc/figures/integrator1_layout.png` with KLayout |
@@ -104,7 +105,10 @@ A fresh machine needs the tools listed in section 3. Then:
 The project needs ngspice 45, Magic, Netgen and KLayout (with its Python
 module in `$PYTHON_EXE`), the SKY130 kit in `$PDK_ROOT`, Python 3 with NumPy
 and pytest, gnuplot for the plots, and `signoff`, the sign-off command
-installed on the design machines. `signoff run signoff/modulator.toml` judges
+installed on the design machines. The whole-modulator benches run the
+controller in Icarus Verilog through ngspice's d_cosim (its `ivlng` library),
+and the controller's layout needs Yosys, OpenROAD and the OpenROAD flow
+scripts in `$FLOW_HOME`. `signoff run signoff/modulator.toml` judges
 every bench against the specification's limits, which are kept in
 `signoff/modulator.limits.toml`. `signoff run signoff/integrator1.toml` judges
 the drawn first integrator as one cell: DRC in KLayout and Magic, LVS,
@@ -119,6 +123,7 @@ reason, and CI prints that list.
 | `cells/` | one subcircuit a file, and the wrappers integrator1, integrator2 and dsm2 |
 | `layout/` | Magic scripts of the drawn cells, the netlist builder for the extracted leaves and the layout plot |
 | `benches/` | ngspice testbenches, one a file |
+| `flow/` | ORFS configuration, SDC and run script of the controller |
 | `post/` | measurement code that reads the benches' records |
 | `tests/` | tests of the measurement code and the netlist builder, planted faults |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
