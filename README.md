@@ -94,7 +94,7 @@ A fresh machine needs the tools listed in section 3. Then:
 | `make merged` | extracts the two leaves and writes their simulated netlists, with parallel fingers merged, into `build/merged/` |
 | `make BENCH-tt`, `-ss_cold`, `-ff_hot`, `-mc` | one bench at one corner, or over 10 mismatch samples (after `make merged`) |
 | `make demo` | runs the whole modulator at tt for 4160 clocks, prints its SNDR and writes `doc/figures/spectrum_tt.png` (about 40 CPU minutes) |
-| `make flow` | runs the controller through the stock OpenROAD flow into `build/flow/` and prints its violations and the slack at the slow and fast corners (about 5 minutes) |
+| `make flow` | runs the controller through the stock OpenROAD flow into `build/flow/` and prints its violations and the slack at the slow and fast corners (about 2 minutes) |
 | `make tones` | worst SNDR of the ideal loop over the tone set, with and without the resonator |
 | `make crossings` | each block's shortest bench at the five crossings of `benches/crossings.toml` |
 | `make layout_figure` | writes `doc/figures/integrator1_layout.png` with KLayout |
