@@ -17,10 +17,10 @@ set_load 0.02 [get_ports {dout overload}]
 # Ports timed against dsm2
 # -----------------------------------------------------------------------------
 # dsm2 takes clk straight from the port, so these budgets count from clk there.
-# bit_in is the comparator's decision. It leaves its old value from 2 ns after
-# clk falls and is valid from 15 ns after.
+# bit_in is the comparator's decision. It may change from the falling edge of
+# clk on and is valid from 15 ns after it.
 set_input_delay -clock clk -clock_fall -max 15.0 [get_ports bit_in]
-set_input_delay -clock clk -clock_fall -min 2.0  [get_ports bit_in]
+set_input_delay -clock clk -clock_fall -min 0.0  [get_ports bit_in]
 
 # dsm_rst must settle before clk falls, when dsm2 next samples.
 set_output_delay -clock clk -max [expr {0.5 * $period}] [get_ports dsm_rst]
