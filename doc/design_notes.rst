@@ -300,6 +300,31 @@ the corner as its area does.
    to normal within 512 clocks after 18 extra resets. The bench fails it
    either way, in five named checks.
 
+1.9 Controller in the transistor runs
+-------------------------------------
+
+1. With the controller in the top-level decks through d_cosim, ngspice cut
+   trtol from 10 to 1 for the XSPICE devices, and the 161-clock rate deck took
+   208.8 s of CPU instead of 88.0 s. The top-level decks set xtrtol to 10 in
+   their control section, which restores the harness's value.
+2. In the first d_cosim trial the bench's reset fell on a rising clk edge, so
+   the controller's first count raced its own reset release. The reset now
+   falls at 3.5 clocks, while clk is low, and dsm2's rst falls at clock 68.0
+   in every run (rst_release_clocks).
+3. With dout retimed on the rising clk edge, the posts' read at 100 ns after
+   ph1 fell took the previous clock's bit. The posts now read each bit 0.75
+   clock after ph1 falls, and the runs end one clock after the record so that
+   the last bit is read.
+
+With the controller acting, top_sine at tt read a sampled swing of 23.39 %,
+a gain error of 0.0179 % and 161.78 uW, against 23.23 %, 0.0164 % and
+161.61 uW without it (same deck, the record 64 clocks later). The settling
+before the record grew from 64 to 128 clocks, which holds the 64-clock reset
+and leaves the same 60 clocks after release. A 161-clock run took 0.546 s a
+clock against 0.580 s for the 96-clock run without the controller, within the
+machine's load. top_spectrum at tt with the controller read 83.69 dB, with H3
+and H5 at -94.5 and -87.1 dBc, in 2512.8 s of CPU for 4225 clocks.
+
 2 Simulation time
 =================
 
