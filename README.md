@@ -95,6 +95,7 @@ A fresh machine needs the tools listed in section 3. Then:
 | `make BENCH-tt`, `-ss_cold`, `-ff_hot`, `-mc` | one bench at one corner, or over 10 mismatch samples (after `make merged`) |
 | `make demo` | runs the whole modulator at tt for 4160 clocks, prints its SNDR and writes `doc/figures/spectrum_tt.png` (about 40 CPU minutes) |
 | `make tones` | worst SNDR of the ideal loop over the tone set, with and without the resonator |
+| `make sweeps` | model SNDR against input level and tone frequency at every corner, into `build/sweeps/` and `doc/figures/sndr_*.png` |
 | `make crossings` | each block's shortest bench at the five crossings of `benches/crossings.toml` |
 | `make layout_figure` | writes `doc/figures/integrator1_layout.png` with KLayout |
 | `make signoff` | both sign-off configurations, as CI runs them |
