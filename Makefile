@@ -127,14 +127,17 @@ clean:
 # Model SNDR against amplitude and tone frequency, every corner
 # -----------------------------------------------------------------------------
 # Each corner's parameters come from a model bench run, which is made first
-# when build/sweeps holds none (about 5 CPU minutes a corner).
+# when build/sweeps holds none (about 5 CPU minutes a corner). signoff sim
+# exits non-zero on a missed row, so only missing parameters stop the sweep.
 SWEEP_CORNERS := tt ss_cold ff_hot
 
 .PHONY: sweeps
 sweeps:
 	for corner in $(SWEEP_CORNERS); do \
-	    test -s build/sweeps/$$corner/spec/model/$$corner/model_parameters.json || \
-	        $(SIGNOFF) sim $(CONFIG) model --corner $$corner --out build/sweeps/$$corner || exit 1; \
+	    parameters=build/sweeps/$$corner/spec/model/$$corner/model_parameters.json; \
+	    test -s $$parameters || \
+	        $(SIGNOFF) sim $(CONFIG) model --corner $$corner --out build/sweeps/$$corner; \
+	    test -s $$parameters || exit 1; \
 	done
 	cd post && $(PYTHON) model_sweeps.py ../build/sweeps/results ../doc/figures \
 	    $(foreach c,$(SWEEP_CORNERS),$(c)=../build/sweeps/$(c)/spec/model/$(c))
