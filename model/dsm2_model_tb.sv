@@ -120,7 +120,7 @@ module dsm2_model_tb #(
             if (trace_file == 0) $fatal(1, "cannot write %s", trace_path);
         end
 
-        // reset, which loads the start state in replay
+        // reset, which loads the start state
         repeat (2) @(negedge clk);
         #1 rst = 1'b0;
 

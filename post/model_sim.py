@@ -71,6 +71,7 @@ class Record:
 
 def build(parameters, folder, name="dsm2_model"):
     """Compile the model with the given parameters; returns the vvp file."""
+    folder = os.path.abspath(folder)
     os.makedirs(folder, exist_ok=True)
     target = os.path.join(folder, f"{name}.vvp")
     command = ["iverilog", "-g2012", "-s", TOP, "-o", target] + parameters.defines() + SOURCES
@@ -87,6 +88,7 @@ def run(program, folder, tag, count=COUNT, settle=SETTLE, bin=17, amplitude=0.0,
     stimulus, if given, is the input of every clock (settle included), and
     decisions, if given with it, replay V in place of the model's comparator.
     """
+    folder = os.path.abspath(folder)
     bits_path = os.path.join(folder, f"{tag}.bits")
     arguments = ["vvp", "-n", program, f"+count={count}", f"+settle={settle}", f"+bin={bin}",
                  f"+amplitude={float(amplitude):.17g}", f"+offset={float(offset):.17g}", f"+bits={bits_path}"]

@@ -37,7 +37,7 @@ def sweep_amplitude(program, folder):
         try:
             sndr, _ = model_sim.tone_sndr(program, folder, TONE_BIN, amplitude)
             rows.append((level, sndr, ""))
-        except ValueError as error:
+        except (ValueError, model_sim.ModelError) as error:
             rows.append((level, float("nan"), str(error)))
     return rows
 
@@ -51,7 +51,7 @@ def sweep_frequency(program, folder):
         try:
             sndr, _ = model_sim.tone_sndr(program, folder, signal_bin, amplitude)
             rows.append((signal_bin * step, sndr, ""))
-        except ValueError as error:
+        except (ValueError, model_sim.ModelError) as error:
             rows.append((signal_bin * step, float("nan"), str(error)))
     return rows
 

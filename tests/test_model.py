@@ -140,3 +140,11 @@ def test_unreadable_input_record_fails(folder, stimulus, decisions):
 def test_parameter_that_is_not_finite_fails(folder):
     with pytest.raises(model_sim.ModelError):
         model_sim.build(ideal(g=float("nan")), folder, "nan")
+
+
+def test_relative_folder_is_taken_from_the_caller(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    program = model_sim.build(ideal(), "relative", "relative")
+    record = model_sim.run(program, "relative", "relative", count=16, settle=0,
+                           stimulus=np.zeros(16))
+    assert record.bits.size == 16
