@@ -295,15 +295,17 @@ def main():
             ValueError, OSError) as error:
         sys.exit(f"model: {error}")
 
+    # parameters taken from the blocks
     for name, value in (("model_g", corner.g), ("model_gain1_db", corner.gain1_db),
                         ("model_gain2_db", corner.gain2_db), ("model_swing", corner.x1_max),
-                        ("model_noise_uv", 1e6 * corner.noise)):
+                        ("model_noise_estimate_uv", 1e6 * corner.noise)):
         print(f"{name} = {value:.6g}")
     for label, error in zip(STEP_LABELS, corner.errors):
         print(f"model_step_error_{label}_pct = {error:.6g}")
-    for bench in ("int1_noise",):
-        for name, value in blocks[bench].items():
-            print(f"{name} = {value:.6g}")
+    for name, value in blocks["int1_noise"].items():
+        print(f"{name} = {value:.6g}")
+
+    # loop and agreement figures
     for name, value in values.items():
         print(f"{name} = {value:.4f}")
 
