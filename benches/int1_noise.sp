@@ -19,7 +19,6 @@ int1_noise: first-integrator thermal noise per sample, ph1 and ph2 held
 * set through 1 TH inductors, which are noiseless and open at every analysis
 * frequency. The virtual-ground servo resistors are noiseless as well.
 
-.param fs     = 4.096e6
 .param a1     = {4/28}
 .param rboot  = 300
 .param flow   = 100k
