@@ -12,7 +12,7 @@ SIGNOFF ?= signoff
 MAGIC   ?= magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all check demo layout layout_figure merged logic signoff rate tones switch_floor crossings flow clean $(BENCHES)
+.PHONY: all check demo layout layout_figure merged logic signoff rate tones switch_floor crossings flow sweeps clean $(BENCHES)
 
 all: check
 
@@ -134,3 +134,21 @@ signoff: merged
 
 clean:
 	rm -rf build
+
+# -----------------------------------------------------------------------------
+# Model SNDR against amplitude and tone frequency, every corner
+# -----------------------------------------------------------------------------
+# Each corner's parameters come from a model bench run, which is made first
+# when build/sweeps holds none (about 5 CPU minutes a corner). signoff sim
+# exits non-zero on a missed row, so only missing parameters stop the sweep.
+SWEEP_CORNERS := tt ss_cold ff_hot
+
+sweeps:
+	for corner in $(SWEEP_CORNERS); do \
+	    parameters=build/sweeps/$$corner/spec/model/$$corner/model_parameters.json; \
+	    test -s $$parameters || \
+	        $(SIGNOFF) sim $(CONFIG) model --corner $$corner --out build/sweeps/$$corner; \
+	    test -s $$parameters || exit 1; \
+	done
+	cd post && $(PYTHON) model_sweeps.py ../build/sweeps/results ../doc/figures \
+	    $(foreach c,$(SWEEP_CORNERS),$(c)=../build/sweeps/$(c)/spec/model/$(c))

@@ -124,6 +124,7 @@ A fresh machine needs the tools listed in section 3. Then:
 | `make demo` | runs the whole modulator at tt for 4160 clocks, prints its SNDR and writes `doc/figures/spectrum_tt.png` (about 40 CPU minutes) |
 | `make flow` | runs the controller through the stock OpenROAD flow into `build/flow/` and prints its violations and the slack at the slow and fast corners (about 2 minutes) |
 | `make tones` | worst SNDR of the ideal loop over the tone set, with and without the resonator |
+| `make sweeps` | model SNDR against input level and tone frequency at every corner, into `build/sweeps/` and `doc/figures/sndr_*.png` |
 | `make crossings` | each block's shortest bench at the five crossings of `benches/crossings.toml` |
 | `make layout_figure` | writes `doc/figures/integrator1_layout.png` with KLayout |
 | `make logic` | runs the controller's self-checking bench around the loop model and its reset test in Icarus, logs in `build/logic/` |
