@@ -12,7 +12,7 @@ SIGNOFF ?= signoff
 MAGIC   ?= magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all check demo layout layout_figure merged logic signoff rate tones switch_floor crossings flow sweeps clean $(BENCHES)
+.PHONY: all check demo layout layout_figure merged logic signoff rate tones switch_floor crossings flow sweeps datasheet clean $(BENCHES)
 
 all: check
 
@@ -124,6 +124,19 @@ logic:
 # -----------------------------------------------------------------------------
 flow:
 	flow/run.sh
+
+# -----------------------------------------------------------------------------
+# Datasheet tables and plots from a sign-off run (RUN=build/signoff by default)
+# -----------------------------------------------------------------------------
+RUN ?= build/signoff
+
+datasheet:
+	$(PYTHON) post/results_table.py --rst $(CONFIG) $(RUN)/modulator/spec/values.csv > doc/results_modulator.rst
+	$(PYTHON) post/results_table.py --rst signoff/integrator1.toml $(RUN)/integrator1/spec/values.csv > doc/results_integrator1.rst
+	$(PYTHON) post/plot_spectrum.py $(RUN)/modulator/spec/top_spectrum/tt doc/figures/spectrum_tt.png
+	$(PYTHON) post/plot_x1.py $(RUN)/modulator/spec/top_sine/tt tt doc/figures/x1_tt.png
+	$(PYTHON) post/plot_loop_gain.py doc/figures/ota1_loop_gain.png "OTA1 loop gain in ph2, both leaves extracted" \
+	    $(foreach c,$(CORNERS),$(RUN)/modulator/spec/ota1_loop/$(c))
 
 # -----------------------------------------------------------------------------
 # Sign-off, as CI runs it

@@ -325,6 +325,43 @@ clock against 0.580 s for the 96-clock run without the controller, within the
 machine's load. top_spectrum at tt with the controller read 83.69 dB, with H3
 and H5 at -94.5 and -87.1 dBc, in 2512.8 s of CPU for 4225 clocks.
 
+1.10 Loop model and thermal noise
+---------------------------------
+
+1. The model bench read an SNDR of 77.98, 78.88 and 78.16 dB on the worst
+   tone at tt, ss_cold and ff_hot against the limit of 80 dB (model run on
+   the extracted leaves, worst tones 5187.5, 1000 and 5312.5 Hz). Without
+   thermal noise the worst tone reads 79.30, 79.16 and 79.26 dB, and without
+   the step error 82.16, 84.06 and 80.47 dB, so both the noise and the step
+   error of integrator1 take the row below its limit. These are the first of
+   the recorded attempts on the sndr row (section 3).
+2. OTA1's sampled noise missed its budget. At ff_hot (Cs1 of 0.875 pF, 70 C)
+   half of 4kT/Cs1 is 1.08e-8 V2, or 104 uV RMS a sample, and int1_noise
+   gives 287 uV in ph2 against 95.5 uV in ph1. Taking the ph2 kT/C of Cs1 as
+   equal to that of ph1 leaves about 271 uV for the OTA, 6.8 times its budget
+   in power, and the total of 302.7 uV a sample lies at -88.4 dBFS in the
+   band against the budget's -92.2 dBFS. ngspice's summary of the ph2 noise
+   at tt, read once from a copy of the deck with a summary point, puts 51 %
+   of it in the first-stage NMOS loads (w=8 l=4), 25 % in the input pair and
+   12 % in the output NMOS. The input pair's gate capacitance on the virtual
+   ground also raises the input-referred noise by (Cs1 + Cp)/Cs1.
+3. The step error at the end of ph1 is not a function of the step alone. The
+   +-0.3 steps read +0.076 % at tt (about 30 uV on X1 for U = +0.7 and
+   V = +1) and -0.094 % at ss_cold, more than the +-1.707 steps. A rerun at tt
+   with reltol 1e-5 moved the +-0.3 steps by under 0.006 %, so the error is
+   the circuit's and not the simulator's. The model reads it as distortion, as
+   the six points give it, and it costs 2 to 5 dB. The transistor record of
+   top_spectrum, with no noise, reads 83.7 to 84.1 dB at 3 kHz, where the
+   model with the tt step errors and no noise reads 85.1 dB and the ideal loop
+   94.7 dB on the same 4096 clocks, so the model does not overstate it.
+4. At ss_cold the first seven steps after reset release missed a1 (U - V) by
+   up to 0.19, and the replayed model carried that error to 62 %. The
+   comparison starts 8 clocks after release, over 256 clocks of a 266-clock
+   run, and reads 0.087 %.
+5. The ss models failed ngspice's parameter check in the model command's own
+   decks (Pclm below zero in one pfet bin). Each deck sets ng_nomodcheck in its
+   .spiceinit, and g then matches int1_resonator's own runs exactly.
+
 2 Simulation time
 =================
 

@@ -33,7 +33,7 @@ OUTPUT_CM      = 0.9
 
 DC_INPUT       = 0.5
 DC_CLOCKS      = 256
-RELEASE_CLOCKS = 4
+RELEASE_CLOCKS = 68
 X1_SETUP       = 1e-9
 
 # At ss_cold the first seven steps after reset release miss a1 (U - V) by up
@@ -55,7 +55,7 @@ BLOCKS = {
     "int1_resonator": ["resonator_g"],
     "int1_settle": [f"ph1_error_{label}_pct" for label in STEP_LABELS],
     "int1_noise": ["noise_in_uv", "noise_ph1_uv", "noise_ph2_uv", "poly_ktc_ratio"],
-    "dsm2_dc": [],
+    "dsm2_dc": ["rst_release_clocks"],
 }
 
 _ERROR_LINE = re.compile(r"^\s*(error|fatal error)\b|simulation\(s\) aborted|singular matrix",
@@ -286,6 +286,10 @@ def main():
             sndr, _ = model_sim.tone_sndr(program, model_folder, worst_bin, TONE_AMPLITUDE)
             values[f"sndr_worst_tone_{name}_db"] = sndr
 
+        release = blocks["dsm2_dc"]["rst_release_clocks"]
+        if abs(release - RELEASE_CLOCKS) > 0.5:
+            raise BenchError(f"dsm2_dc: the controller released reset at clock {release:g}, "
+                             f"not near {RELEASE_CLOCKS}")
         record = transistor_record(os.path.join(work, "dsm2_dc"), vdd)
         save_record(record, os.path.join(work, "dsm2_dc_record.txt"),
                     f"dsm2_dc at {os.environ.get('SIGNOFF_CORNER', '?')}, "

@@ -110,5 +110,8 @@ if __name__ == "__main__":
     arguments = [argument for argument in sys.argv[1:] if argument != "--rst"]
     if len(arguments) != 2 or not os.path.exists(arguments[1]):
         sys.exit("usage: results_table.py [--rst] CONFIG VALUES_CSV")
-    write = rst if "--rst" in sys.argv else markdown
-    print(write(arguments[0], arguments[1], os.path.dirname(arguments[1])))
+    if "--rst" in sys.argv:
+        print(f".. Written by post/results_table.py from {arguments[1]}, not by hand.\n")
+        print(rst(arguments[0], arguments[1], os.path.dirname(arguments[1])))
+    else:
+        print(markdown(arguments[0], arguments[1], os.path.dirname(arguments[1])))
