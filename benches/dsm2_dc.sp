@@ -21,7 +21,7 @@ dsm2_dc: dsm2 at half-scale DC, states and decisions for the model
 .include $ROOT/benches/dsm2_harness.inc
 
 .tran 1n {tstop} 0 5n
-.save v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.ph1) v(dout)
+.save v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.ph1) v(dout) v(rst)
 
 .csparam fclk   = {fs}
 .csparam vhalf  = {vdd/2}

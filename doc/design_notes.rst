@@ -643,3 +643,57 @@ integrator1.toml failed at LVS within 6 s.
      - 0.02
      - 0.02
      - 3
+
+3 Rows not met
+==============
+
+3.1 SNDR on the model
+---------------------
+
+The sndr row (at least 80 dB on the worst tone of the set, every corner) is
+not met. Each attempt below ran the model bench (signoff sim
+signoff/modulator.toml model) on the extracted leaves, on 23 December 2026.
+bias_gen is drawn as a schematic, so the second and third attempts changed its
+OTA1 reference mirror (xmib1) and needed no new layout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - OTA1 reference
+     - tt (dB)
+     - ss_cold (dB)
+     - ff_hot (dB)
+   * - 1, the design as drawn
+     - 3 uA
+     - 77.98
+     - 78.88
+     - 78.16
+   * - 2
+     - 4 uA
+     - 79.23
+     - (not run)
+     - (not run)
+   * - 3
+     - 5 uA
+     - 79.59
+     - (not run)
+     - 79.88
+
+Attempt 1 split the loss into its two causes (section 1.10, item 1). More
+current in OTA1 sped up its settling, and the +-0.3 step errors at tt fell
+from +0.076 and +0.019 % to +0.055 and -0.004 % (4 uA) and +0.039 and
+-0.022 % (5 uA). At ff_hot with 5 uA the +-1.0 steps still read -0.045 and
+-0.051 %, and the sampled noise rose from 302.7 to 309.8 uV a sample. The gain
+per step of current fell from 1.25 dB to 0.36 dB at tt, so the row is not
+reached by bias alone, and the 5 uA reference would take the supply power at
+tt from 162 to about 228 uW. The design keeps 3 uA, and the row stands in the
+pending list with the best figure of the design as drawn, 77.98 dB at tt.
+
+Both causes lie in OTA1. About half of its sampled noise comes from the
+first-stage NMOS loads. The source of the step error that does not grow with
+the step was not isolated. One candidate, not yet tested, is the output
+stage in ph1, where the class-AB gates are reset to ibias while the output
+settles again against the loads of integrator2 and the adder. Meeting the row
+needs first-stage loads of lower gm and a step error traced to its source,
+which means a new OTA and its layout and a full run of every bench.

@@ -109,9 +109,9 @@ def main():
     os.makedirs(args.figures, exist_ok=True)
     if amplitude_files:
         plot(os.path.join(args.figures, "sndr_amplitude.png"), "Input level (dBFS)",
-             "Model SNDR against input level, 1062.5 Hz tone", amplitude_files)
+             "Model SNDR against input level, 1062.5 Hz tone (noise from .noise, an estimate)", amplitude_files)
         plot(os.path.join(args.figures, "sndr_frequency.png"), "Tone frequency (Hz)",
-             "Model SNDR against tone frequency, -3 dBFS", frequency_files,
+             "Model SNDR against tone frequency, -3 dBFS (noise from .noise, an estimate)", frequency_files,
              extra="set arrow from graph 0, first 80 to graph 1, first 80 nohead dt 2")
     sys.exit(1 if failed else 0)
 
