@@ -36,8 +36,11 @@ reading of the plan and the specification gave findings S1 to S3.
        error moves the 256-clock X1 RMS by 10 to 22 %.
      - The model's first integrator is driven by the transistor run's input
        and decisions, from its X1 and X2 at release, read at the same instant.
-     - Not built yet: the model and its command bench are on the pending
-       list.
+     - Row model_agreement on the model bench: 0.042, 0.045 and 0.029 % at
+       tt, ss_cold and ff_hot (model bench runs of 23 December 2026, leaves
+       extracted). An input shift of +-1e-4 moved the tt figure from 0.074 to
+       0.069 and 0.082 %, and Ci1 of 24 units in the model alone read 16.8 %
+       on a stored tt record (tests/test_model_agreement.py).
    * - R3
      - high
      - A start-up time taken against the run's own final value reads zero
@@ -71,14 +74,19 @@ reading of the plan and the specification gave findings S1 to S3.
      - With Cc of 0.5 pF the OTA's sampled noise is 0.8 of kT/C, and the
        dynamic range falls to 88.0 dB at ff_hot.
      - Cc about 0.9 pF, gm1 about 100 uS, noise budget taken at ff_hot.
-     - Not built yet: the .noise bench of integrator1 and the model's DR are
-       on the pending list.
+     - int1_noise at ff_hot puts OTA1's share at 4.0 times 4kT/Cs1 against
+       the budget of 0.5, so the finding stands in the pending list, and the
+       model's DR reads 87.1 to 87.9 dB (design notes, sections 1.10 and
+       3.1).
    * - R7
      - medium
      - The overload counter keeps counting through its own reset, so the loop
        can be reset most of the time after a large input.
      - The run counter is cleared and held while rst is high or en is low.
-     - Not built yet: the controller and its bench are on the pending list.
+     - Row logic_bench: tb/tb_dsm2_ctrl.sv around the loop model runs
+       overload in both polarities, recovery from -1.2 FS then -0.5 FS and a
+       128-clock power-down, and reads 0 failures. The planted fault
+       run_counts_in_reset fails five of its checks.
    * - R8
      - medium
      - A sine fit on the raw 768-clock bitstream scatters by 0.7 %, against a
@@ -93,7 +101,8 @@ reading of the plan and the specification gave findings S1 to S3.
        record's, so a design 3 % over the limit could pass.
      - The row stays on the transistor record. The model's long-record peak
        is printed beside it, and the transistor target is 28 %.
-     - Not built yet: the model's peak is on the pending list.
+     - The model bench prints its 65536-clock X1 peak (26.1, 25.3 and 25.6 %
+       at tt, ss_cold and ff_hot) beside the transistor swing of top_sine.
    * - R10
      - medium
      - 90 dB SFDR needs errors under 3e-5 of the held charge, below the

@@ -29,6 +29,16 @@ cell, integrator1. Every bench that uses those two leaves simulates them
 extracted. The reference, its common mode and the master clock come from the
 testbench. Everything else, bias included, is in the IP.
 
+A synthesisable controller (`rtl/dsm2_ctrl.sv`) holds the loop in reset for
+64 clocks after reset and after enable, retimes the bitstream on the rising
+clock edge and clears an overload (128 equal decisions) with a 4-clock reset
+and a sticky flag. It acts in the whole-modulator benches through ngspice's
+d_cosim and has been through the kit's stock OpenROAD flow. A real-number
+SystemVerilog model of the loop (`model/dsm2_model.sv`) takes its
+coefficients, leakage, step error, swing and thermal noise from the block
+benches at each corner and judges the SNDR and dynamic range over long
+records. The datasheet is `doc/datasheet.rst`.
+
 ## 1 Results
 
 The tables below hold every row of the sign-off from the CI run of
@@ -128,6 +138,7 @@ A fresh machine needs the tools listed in section 3. Then:
 | `make crossings` | each block's shortest bench at the five crossings of `benches/crossings.toml` |
 | `make layout_figure` | writes `doc/figures/integrator1_layout.png` with KLayout |
 | `make logic` | runs the controller's self-checking bench around the loop model and its reset test in Icarus, logs in `build/logic/` |
+| `make datasheet RUN=...` | writes the datasheet's result tables and plots from a sign-off run folder (default `build/signoff`) |
 | `make signoff` | both sign-off configurations, as CI runs them |
 
 ## 3 Tools
@@ -156,9 +167,11 @@ The controller's benches are compiled and run by Icarus Verilog 13
 | `cells/` | one subcircuit a file, and the wrappers integrator1, integrator2 and dsm2 |
 | `layout/` | Magic scripts of the drawn cells, the netlist builder for the extracted leaves and the layout plot |
 | `benches/` | ngspice testbenches, one a file |
+| `rtl/` | the controller in SystemVerilog |
+| `model/` | the real-number model of the loop and its testbench |
 | `tb/` | SystemVerilog testbenches of the controller and the script that runs them |
 | `flow/` | ORFS configuration, SDC and run script of the controller |
 | `post/` | measurement code that reads the benches' records |
 | `tests/` | tests of the measurement code and the netlist builder, planted faults |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
-| `doc/` | design review, design notes and figures |
+| `doc/` | datasheet, design review, design notes and figures |
