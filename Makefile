@@ -133,6 +133,7 @@ RUN ?= build/signoff
 datasheet:
 	$(PYTHON) post/results_table.py --rst $(CONFIG) $(RUN)/modulator/spec/values.csv > doc/results_modulator.rst
 	$(PYTHON) post/results_table.py --rst signoff/integrator1.toml $(RUN)/integrator1/spec/values.csv > doc/results_integrator1.rst
+	$(PYTHON) post/datasheet_tables.py $(RUN)/modulator/spec doc
 	$(PYTHON) post/plot_spectrum.py $(RUN)/modulator/spec/top_spectrum/tt doc/figures/spectrum_tt.png
 	$(PYTHON) post/plot_x1.py $(RUN)/modulator/spec/top_sine/tt tt doc/figures/x1_tt.png
 	$(PYTHON) post/plot_loop_gain.py doc/figures/ota1_loop_gain.png "OTA1 loop gain in ph2, both leaves extracted" \
