@@ -697,3 +697,37 @@ stage in ph1, where the class-AB gates are reset to ibias while the output
 settles again against the loads of integrator2 and the adder. Meeting the row
 needs first-stage loads of lower gm and a step error traced to its source,
 which means a new OTA and its layout and a full run of every bench.
+
+3.2 Model sweeps
+----------------
+
+make sweeps ran the model on the parameters of the model bench runs of
+23 December 2026 (commit 26805da, leaves extracted), with the thermal noise
+estimate, for a 1062.5 Hz tone from -80 to 0 dBFS in 5 dB steps and for
+-3 dBFS tones from 0.5 to 16 kHz in 500 Hz steps, at each corner. Every point
+ran. The figures below summarise them, and doc/figures/sndr_amplitude.png
+and doc/figures/sndr_frequency.png plot them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Peak SNDR against level
+     - SNDR at 0 dBFS
+     - Worst -3 dBFS tone
+     - Tones under 80 dB
+   * - tt
+     - 79.53 dB at -5 dBFS
+     - 49.1 dB (overload)
+     - 79.30 dB at 5 kHz
+     - 4.5 and 5 kHz
+   * - ss_cold
+     - 81.40 dB at -5 dBFS
+     - 49.0 dB (overload)
+     - 78.77 dB at 1 kHz
+     - 0.5 to 2.5 kHz
+   * - ff_hot
+     - 80.60 dB at -5 dBFS
+     - 48.9 dB (overload)
+     - 79.14 dB at 5 kHz
+     - 5 kHz
