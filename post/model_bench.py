@@ -18,7 +18,7 @@ import waveform
 
 ROOT        = model_sim.ROOT
 FLIP_FLOP   = "sky130_fd_sc_hd__dfxtp_1"
-SIMULATIONS = 2
+SIMULATIONS = 3
 
 # Cs1 : Ci1 and Cs2 : Ci2 in units, adder weights 1 : 14 : 14
 A1 = 4 / 28
@@ -121,7 +121,7 @@ def simulate(bench, folder, header, netlist):
 
 
 def run_blocks(work, header, netlist):
-    """Every block bench at the corner, two at a time; the figures of each."""
+    """Every block bench at the corner, three at a time; the figures of each."""
     results = {}
     with concurrent.futures.ThreadPoolExecutor(SIMULATIONS) as pool:
         jobs = {bench: pool.submit(simulate, bench, os.path.join(work, bench), header, netlist)
