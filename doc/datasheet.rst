@@ -2,28 +2,63 @@
 quofeed_modulator datasheet
 =============================================================================
 
-1 Description
-=============
+1 Design
+========
 
 quofeed_modulator is a second-order, single-bit, discrete-time delta-sigma
-modulator for audio front ends on SKY130. It samples a differential input at
-4.096 MHz and delivers a bitstream whose 16 kHz band (OSR 128) carries the
-input. The loop is of the feedforward kind, with the input fed forward too, so
-both integrators carry only shaped quantization error. A passive
-switched-capacitor adder sums the input and the two integrator outputs ahead
-of a dynamic comparator. The circuits use the kit's 1.8 V devices and
-cap_mim_m3_1. The reference, its common mode and the master clock come from
-outside, and the bias is generated inside. A small resonator capacitor feeds
-the second integrator's output back into the first, which moves the noise
-transfer function's zeros to about 10 kHz.
+modulator for the audio front end of a hearing aid on SKY130. It samples a
+differential input at 4.096 MHz and delivers a bitstream whose 16 kHz band
+(OSR 128) carries the input. The loop is a feedforward loop with input
+feedforward, so both integrators carry only shaped quantization error. A
+passive switched-capacitor adder sums the input and the two integrator
+outputs, with weights 1 : 14 : 14, ahead of a dynamic latch comparator. A
+small resonator capacitor feeds the second integrator's output back into the
+first (g near 5e-4), which moves the noise transfer function's zeros to about
+10 kHz. The loop follows these equations, with every voltage normalised to the
+reference (1.0 V differential full scale):
 
-Every figure in this datasheet is from transistor-level simulation. The first
-integrator's OTA and capacitor cell are simulated extracted from their
-layout, OTA2 included, and the other cells are schematics with estimated wire
-loads. No figure is taken from the model, which is not built yet.
+.. code-block:: text
 
-2 Ports
-=======
+   X1[n+1] = X1[n] + a1 (U[n] - V[n]) - g X2[n]     a1 = 1/7
+   X2[n+1] = X2[n] + a2 X1[n]                       a2 = 1/2
+   V[n]    = sign(U[n] + 14 X1[n] + 14 X2[n])
+
+The circuits are hand-written SPICE on the kit's 1.8 V devices and
+cap_mim_m3_1. The first integrator (its OTA and its capacitor and switch cell)
+is drawn in Magic and simulated extracted. A synthesisable controller holds
+the loop in reset for 64 clocks after reset and after enable, retimes the
+bitstream on the rising clock edge, and resets the loop for 4 clocks when it
+holds one value for 128 clocks (overload), which it reports in a sticky flag.
+The reference, its common mode and the master clock come from outside, and
+the bias is generated inside. The blocks are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Block
+     - Function
+   * - bias_gen
+     - constant-gm bias with start-up, OTA reference currents, vcmi
+   * - ota
+     - two-stage Miller OTA, class-AB output, switched-capacitor CMFB
+   * - integ1_sc
+     - Cs1 (4 units) and Ci1 (28 units) of 250 fF, Cg, DAC and switches
+   * - integ2_sc
+     - Cs2 (1 unit) and Ci2 (2 units), switches
+   * - boot_switch
+     - bootstrapped NMOS input sampling switch, one per side
+   * - adder
+     - passive switched-capacitor adder, unit 20 fF
+   * - comparator
+     - regenerative latch with NAND SR latch
+   * - clock_gen
+     - non-overlapping phases ph1, ph1d, ph2, ph2d and phc
+   * - dsm2_ctrl
+     - reset hold, output retiming and overload recovery (SystemVerilog)
+
+2 Pins
+======
 
 The ports of the top cell dsm2 are listed below.
 
@@ -68,125 +103,189 @@ The ports of the top cell dsm2 are listed below.
      - CMOS
      - bitstream, 1 for a positive input
 
-3 Performance
-=============
-
-The table below gives the figures of the sign-off run
-``signoff run signoff/modulator.toml`` of 23 December 2026 (CI run on a fresh
-clone of commit 9eb651c). Every bench that uses the first integrator's OTA or
-its capacitor cell simulates both extracted from their layout, OTA2 included.
-The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, 0 C, high R and C) and
-ff_hot (ff, 1.9 V, 70 C, low R and C).
+The controller dsm2_ctrl sits between the chip and dsm2. Its pins are
+listed below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 18 14 14 14
+   :widths: 15 12 73
 
-   * - Figure
-     - Limit
-     - tt
-     - ss_cold
-     - ff_hot
-   * - SNDR, 4096 clocks, -3 dBFS at 3 kHz (dB)
-     - at least 70
-     - 84.1
-     - (not run)
-     - (not run)
-   * - Supply power, -3 dBFS tone (uW)
-     - at most 300 at tt
-     - 161.6
-     - 120.9
-     - 233.2
-   * - Gain error from a sinc3-filtered sine fit (%)
-     - at most 1
-     - 0.016
-     - 0.006
-     - 0.006
-   * - First-integrator swing, sampled, share of the reference (%)
-     - at most 35
-     - 23.2
-     - 23.9
-     - 26.9
-   * - First-integrator waveform peak, share of the reference (%)
-     - (printed only)
-     - 37.3
-     - 34.5
-     - 43.0
-   * - X1 step error left by a linear fit in U and V, RMS (uV)
-     - (printed only)
-     - 19.8
-     - 21.8
-     - 22.5
-   * - In-band H3 and H5, same record (dBc)
-     - (printed only)
-     - -94.0, -87.5
-     - (not run)
-     - (not run)
-   * - Input switch SFDR, 5 kHz at -1 dBFS (dB)
-     - at least 90
-     - 117.6
-     - 132.2
-     - 111.6
-   * - OTA1 DC gain (dB)
-     - at least 60
-     - 71.9
-     - 72.7
-     - 66.2
-   * - OTA1 phase margin, differential and common mode (deg)
-     - at least 60 and 45
-     - 95.0, 68.6
-     - 96.1, 68.9
-     - 93.7, 67.7
-   * - OTA1 slew rate (V/us)
-     - at least 5
-     - 23.0
-     - 13.1
-     - 35.3
-   * - Resonator coefficient g
-     - 4e-4 to 6e-4
-     - 4.93e-4
-     - 5.55e-4
-     - 4.36e-4
-   * - First-integrator step error, end of ph1 (%)
-     - at most 0.1
-     - 0.011
-     - 0.014
-     - 0.022
-   * - Bias start-up (us)
-     - at most 10
-     - 0.87
-     - 1.27
-     - 0.49
+   * - Pin
+     - Direction
+     - Function
+   * - clk
+     - input
+     - master clock, the same as dsm2's
+   * - reset
+     - input
+     - chip reset, high, asynchronous
+   * - en
+     - input
+     - enable, low holds dsm_rst high and the run counter cleared
+   * - bit_in
+     - input
+     - dsm2's dout
+   * - dsm_rst
+     - output
+     - to dsm2's rst, high for 64 clocks after reset and after en rises, and
+       for 4 clocks after 128 equal decisions
+   * - dout
+     - output
+     - bit_in retimed on the rising edge of clk
+   * - overload
+     - output
+     - sticky overload flag, cleared by reset
 
-The top-level record runs at tt only, and the SNDR limit of 80 dB over the
-corners is to be held by the model. The README's table gives every row of the
-run, own rows and mismatch samples included.
+3 Operating conditions
+======================
 
-4 Typical curves
+The modulator is specified over the conditions below. Full scale and dBFS
+refer to the reference, and the largest input that the loop handles is about
+-1 dBFS. Above -0.5 dBFS the loop overloads, which the controller clears.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Condition
+     - Range
+   * - Supply vdd
+     - 1.7 to 1.9 V
+   * - Temperature
+     - 0 to 70 C
+   * - Reference vrefp, vrefn
+     - 1.4 V and 0.4 V, 20 ohm source
+   * - Common mode vcm, input common mode
+     - 0.9 V
+   * - Input, differential peak
+     - up to 0.89 V (-1 dBFS), 200 ohm source a side
+   * - Clock
+     - 4.096 MHz, 50 % duty, 1 ns edges
+
+The sign-off corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, 0 C, resistors
+and capacitors high) and ff_hot (ff, 1.9 V, 70 C, resistors and capacitors
+low). The five crossings of supply, temperature and process that the ranges
+allow were run once outside CI, and every block met its rows there.
+
+4 Results
+=========
+
+The tables below give every row of the sign-off from the CI run of
+23 December 2026 on a fresh clone of commit 08bd5db (3204 s of wall time on
+8 cores). The tables were written by post/results_table.py from that run's
+spec/values.csv (make datasheet) and are included here unchanged. The Source
+column names the leaves that a transistor row's bench simulated extracted;
+the other cells of those benches are schematics with estimated wire loads.
+Rows of the model come from the SystemVerilog model with its parameters taken
+at the same corner from the block benches on the extracted leaves, and its
+thermal noise is an estimate from .noise. The sndr row is not met (section 8).
+
+.. include:: results_modulator.rst
+
+The drawn first integrator is judged as one cell in its own configuration,
+with DRC in KLayout and Magic, LVS and capacitance-only extraction, and its
+slew bench on the extracted cell:
+
+.. include:: results_integrator1.rst
+
+The model bench of that run gave the figures below at each corner. Each tone's
+SNDR is in the run's log, and the worst tone is the one that the sndr row
+reads. The model's X1 peak over 65536 clocks is printed beside the transistor
+swing of top_sine, because a 768-clock record can miss the peak.
+
+.. include:: table_model.rst
+
+5 Power
+=======
+
+The supply power at tt is 161.8 uW with a -3 dBFS tone (top_sine), and
+121.0 uW at ss_cold and 233.0 uW at ff_hot. The reference supplies
+1.69 uW more at tt. The table below gives each block's share at tt, each
+taken in its own bench of the same run, so with that bench's load and without
+the other blocks, and the shares need not add exactly to the whole.
+
+.. include:: table_power.rst
+
+The controller's power is OpenSTA's estimate in the flow's final report of
+the same run, at the flow's default switching activity: 6.8 uW at the slow
+and 9.0 uW at the fast library corner. It is not in the supply figure above.
+
+6 Noise
+=======
+
+ngspice has no periodic noise analysis, and its devices are silent in
+transient, so the thermal noise is an estimate. int1_noise holds integrator1
+in each phase as a DC state, integrates its .noise from 100 kHz to 100 GHz,
+and takes the variance that the opening switch freezes: across Cs1 at the end
+of ph1, and on Ci1 (X1) at the end of ph2, referred to the input by a1. The
+model applies the sum as a seeded sequence at the input of the first
+integrator. The figures of the run are given below, with OTA1's share of the
+ph2 noise given as a fraction of 4kT/Cs1 against its budget of 0.5.
+
+.. include:: table_noise.rst
+
+OTA1's share is several times its budget. About half of the ph2 noise comes
+from OTA1's first-stage NMOS loads (design notes, section 1.10). Thermal noise
+alone holds the SNR of a -3 dBFS tone near 87 dB at tt.
+
+7 Typical curves
 ================
 
-The spectrum below is the bitstream of a 4096-clock transistor record at tt
-with a -3 dBFS tone at 3 kHz (bin 3), after 64 clocks of settling, from the
-same run. The in-band noise rises at 40 dB a decade, as a second-order loop
-gives, and no harmonic stands above the noise in its bins.
+The spectrum below is the bitstream of the 4096-clock transistor record at tt
+with a -3 dBFS tone at 3 kHz, from the same CI run, with both leaves of the
+first integrator extracted and the controller acting. The in-band noise rises
+at 40 dB a decade, as a second-order loop gives.
 
 .. image:: figures/spectrum_tt.png
 
+The model's SNDR against the level of a 1062.5 Hz tone and against the
+frequency of a -3 dBFS tone is shown below for each corner (make sweeps, on
+the parameters of the model bench runs of 23 December 2026, commit 26805da,
+with the .noise estimate of thermal noise).
+
+.. image:: figures/sndr_amplitude.png
+
+.. image:: figures/sndr_frequency.png
+
+OTA1's loop gain in the integration phase, under its integrator load, with
+both leaves extracted, is shown below for the three corners of the CI run.
+
+.. image:: figures/ota1_loop_gain.png
+
 The first integrator's differential output over the 768-clock top_sine record
 at tt is shown below. The dots are the state sampled at the end of ph1, which
-is what the swing limit judges. The grey trace includes the few nanoseconds of
-each DAC step, when the OTA output moves far beyond the sampled state.
+the swing limit judges, and the grey trace holds the few nanoseconds of each
+DAC step.
 
 .. image:: figures/x1_tt.png
 
-The drawn first integrator is shown below (``make layout_figure``, KLayout),
-with the OTA on the left and the capacitor arrays and switches on the right.
+The drawn first integrator is shown below (make layout_figure), with the OTA
+on the left and the capacitor arrays and switches on the right.
 
 .. image:: figures/integrator1_layout.png
 
-5 Limitations
-=============
+8 Open items
+============
 
-The model rows (SNDR over corners, dynamic range, agreement of the model with
-the transistors) and the control logic with its flow are not built yet.
-``signoff/pending`` lists each of them, with the other open items.
+The rows and targets below are not met. signoff/pending lists them with
+their reasons, and CI prints that list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Item
+     - State
+   * - sndr
+     - not met: the model reads 77.98, 78.88 and 78.16 dB at tt, ss_cold and
+       ff_hot against 80 dB, after three recorded attempts (design notes,
+       section 3.1). OTA1's sampled noise and a step error of the first
+       integrator that depends on the input take it below the limit.
+   * - dr (stretch)
+     - 87.07 to 87.92 dB against 88 dB, from the same thermal noise
+   * - OTA1 noise budget
+     - OTA1's share of the sampled noise is 2.9 to 4.0 times 4kT/Cs1 against
+       a budget of 0.5 (section 6)
+   * - Fault cg_crossed_model
+     - moves the model's sndr from 77.98 to 73.08 dB at tt (run by hand), but
+       sign-off can count it only once the design meets sndr

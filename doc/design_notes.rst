@@ -556,14 +556,16 @@ level then ran 0.555 s a clock over the whole top_spectrum record (section
 2.1), against the target of 0.45 s.
 
 The table below gives the CPU seconds of each bench in the CI run of
-23 December 2026 on a fresh clone of commit 9eb651c, read from the Total
-analysis time line that each deck prints. Both configurations ran side by
-side, and the run took 2734 s (45.6 minutes) of wall time on 8 cores, inside
-the 59 minutes of the first cut but over the aim of 30 minutes. top_spectrum
-alone took 2495 s (0.60 s a clock) and sets the wall time. The planted
-faults reran their rows at every corner: cg_crossed took 320.9 s over three int1_resonator runs,
-pair_swapped 1.9 s and startup_disabled 0.4 s, and vg_swapped in
-integrator1.toml failed at LVS within 6 s.
+23 December 2026 on a fresh clone of commit 08bd5db, read from the Total
+analysis time lines that each deck prints (the model's line is the sum of the
+ngspice runs of its command, without the SystemVerilog model). Both
+configurations ran side by side, and the run took 3204 s (53.4 minutes) of
+wall time on 8 cores, inside the 59 minutes of the first cut but over the aim
+of 30 minutes. top_spectrum, now 4225 clocks with the controller's reset
+hold, sets the spec phase (2570 s). The planted faults then took 621 s, most
+of it cg_crossed_model, which reruns the model bench at every corner
+(1267.8 s of ngspice CPU). cg_crossed took 298.6 s, pair_swapped 1.1 s and
+startup_disabled 0.3 s, and run_counts_in_reset runs no ngspice.
 
 .. list-table::
    :header-rows: 1
@@ -574,74 +576,79 @@ integrator1.toml failed at LVS within 6 s.
      - ff_hot (s)
      - Runs
    * - top_spectrum
-     - 2495
+     - 2566
      - (not run)
      - (not run)
      - 1
    * - top_sine
-     - 612.0
-     - 613.4
-     - 602.1
+     - 771.0
+     - 726.3
+     - 746.8
+     - 3
+   * - model (ngspice part)
+     - 1081
+     - 1078
+     - 1053
      - 3
    * - int1_step (integrator1.toml)
-     - 310.6
-     - 319.8
-     - 308.7
+     - 425.0
+     - 435.7
+     - 426.1
      - 3
    * - switch_sfdr
-     - 276.5
-     - 218.2
-     - 215.1
-     - 3 and 3 mismatch (621.5 s for the samples)
+     - 181.0
+     - 174.3
+     - 174.5
+     - 3 and 3 mismatch (556.2 s for the samples)
    * - ota1_slew
-     - 238.3
-     - 245.6
-     - 230.7
+     - 328.7
+     - 161.3
+     - 142.7
      - 3
    * - int1_settle
-     - 147.4
-     - 150.8
-     - 142.6
+     - 155.5
+     - 162.5
+     - 176.7
      - 3
    * - int1_resonator
-     - 117.1
-     - 113.5
-     - 114.7
+     - 112.5
+     - 107.3
+     - 108.8
      - 3
    * - comparator
-     - 12.6
-     - 12.0
-     - 12.4
-     - 3
-   * - ota_op
-     - 3.12
-     - 3.21
-     - 3.34
+     - 13.1
+     - 12.3
+     - 12.1
      - 3
    * - clock_gen
-     - 2.95
-     - 2.89
-     - 2.91
+     - 3.0
+     - 2.9
+     - 2.9
      - 3
    * - ota1_loop
-     - 2.58
-     - 1.73
-     - 1.40
-     - 3 and 10 mismatch (25.6 s for the samples)
+     - 3.5
+     - 4.5
+     - 3.1
+     - 3 and 10 mismatch (32.3 s for the samples)
+   * - ota_op
+     - 2.6
+     - 2.7
+     - 2.7
+     - 3
    * - ota2_loop
-     - 0.70
-     - 0.45
-     - 0.41
+     - 0.5
+     - 0.4
+     - 0.4
      - 3
    * - bias_startup
-     - 0.11
-     - 0.11
-     - 0.11
+     - 0.1
+     - 0.1
+     - 0.1
      - 3
    * - int1_op
-     - 0.02
-     - 0.02
-     - 0.02
+     - 0.0
+     - 0.0
+     - 0.0
      - 3
 
 3 Rows not met

@@ -36,8 +36,11 @@ LOGS = {"model": "command.log", "top_sine": "post.log", "int1_noise": "run.log",
 
 
 def figure(spec, bench, corner, name):
-    """One printed figure of a bench's run at a corner."""
+    """One printed figure of a bench's run at a corner. int1_noise is read
+    from the model bench's own run of it, because no row reads it directly."""
     path = os.path.join(spec, bench, corner, LOGS.get(bench, "run.log"))
+    if bench == "int1_noise":
+        path = os.path.join(spec, "model", corner, "int1_noise", "run.log")
     try:
         with open(path) as handle:
             text = handle.read()

@@ -12,7 +12,7 @@ def run_folder(tmp_path, noise_tt="noise_ph1_uv = 83.8\nnoise_ph2_uv = 234.2\n")
     spec = tmp_path / "spec"
     for corner, text in (("tt", noise_tt), ("ss_cold", "noise_ph1_uv = 75.0\nnoise_ph2_uv = 194.7\n"),
                          ("ff_hot", "noise_ph1_uv = 95.5\nnoise_ph2_uv = 287.3\n")):
-        folder = spec / "int1_noise" / corner
+        folder = spec / "model" / corner / "int1_noise"
         folder.mkdir(parents=True)
         (folder / "run.log").write_text(text + "noise_in_uv = 1\nota_share_of_4ktc = 2\n")
     return str(spec)

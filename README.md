@@ -42,28 +42,31 @@ records. The datasheet is `doc/datasheet.rst`.
 ## 1 Results
 
 The tables below hold every row of the sign-off from the CI run of
-23 December 2026 on a fresh clone of commit 9eb651c (`.ci/run`, 2734 s of
-wall time on 8 cores). `signoff run signoff/modulator.toml` ended in SIGNOFF
-OPEN, with the model, logic and flow rows open, and `signoff run
-signoff/integrator1.toml` in SIGNOFF PASS. Every figure is from a transistor
-simulation. The Source column names the leaves that a row's bench simulated
-on their netlists built from the layout (`make merged`, parallel fingers
-merged and every capacitance kept). The other cells of those benches, and
-every cell of the benches marked schematic, are schematics with estimated
-wire loads. The rows marked not measured belong to the model, the control
-logic and its flow, which are not built yet and stand in `signoff/pending`.
-The two tables of rows were written by `post/results_table.py` from that run's
-`spec/values.csv` and its netlists.
+23 December 2026 on a fresh clone of commit 08bd5db (`.ci/run`, 3204 s of
+wall time on 8 cores). `signoff run signoff/integrator1.toml` ended in
+SIGNOFF PASS. `signoff run signoff/modulator.toml` ended in SIGNOFF OPEN,
+because the sndr row is not met: the model reads 77.98 to 78.88 dB on the
+worst tone against 80 dB, after three recorded attempts
+(`doc/design_notes.rst`, section 3.1), and the planted fault that moves that
+figure can only be counted once it is met. Both stand in `signoff/pending`.
+The transistor figures come from ngspice. The Source column names the leaves
+that a row's bench simulated on their netlists built from the layout
+(`make merged`, parallel fingers merged and every capacitance kept). The
+other cells of those benches, and every cell of the benches marked schematic,
+are schematics with estimated wire loads. The model rows come from the
+SystemVerilog model on block figures taken at the same corner, with thermal
+noise estimated from .noise. The two tables of rows were written by
+`post/results_table.py` from that run's `spec/values.csv` and its netlists.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | Mismatch, worst | Source |
 |---|---|---|---|---|---|---|---|
-| top_sndr | at least 70 | dB | 84.07 |  |  |  | extracted integ1_sc and ota |
-| sndr | at least 80 | dB |  |  |  |  | not measured |
-| dr | at least 88 (stretch) | dB |  |  |  |  | not measured |
-| model_agreement | at most 10 | % |  |  |  |  | not measured |
-| int1_swing | at most 35 | % | 23.2332 | 23.8683 | 26.8855 |  | extracted integ1_sc and ota |
-| top_gain_error | at most 1 | % | 0.0164 | 0.0061 | 0.0055 |  | extracted integ1_sc and ota |
-| power | at most 300 | uW | 161.614 |  |  |  | extracted integ1_sc and ota |
+| top_sndr | at least 70 | dB | 83.69 |  |  |  | extracted integ1_sc and ota |
+| sndr | at least 80 | dB | 77.9842 | 78.8751 | 78.1631 |  | model |
+| dr | at least 88 (stretch) | dB | 87.0679 | 87.9181 | 87.3552 |  | model |
+| model_agreement | at most 10 | % | 0.0417 | 0.045 | 0.029 |  | model |
+| int1_swing | at most 35 | % | 23.3917 | 23.3219 | 25.5584 |  | extracted integ1_sc and ota |
+| top_gain_error | at most 1 | % | 0.0179 | 0.0034 | 0.0074 |  | extracted integ1_sc and ota |
+| power | at most 300 | uW | 161.785 |  |  |  | extracted integ1_sc and ota |
 | ota1_gain | at least 60 | dB | 71.8905 | 72.6973 | 66.1923 |  | extracted integ1_sc and ota |
 | ota1_gain_mismatch | at least 60 | dB |  |  |  | 71.8025 (10 samples) | extracted integ1_sc and ota |
 | ota1_pm | at least 60 | deg | 94.9705 | 96.0588 | 93.6756 |  | extracted integ1_sc and ota |
@@ -74,11 +77,11 @@ The two tables of rows were written by `post/results_table.py` from that run's
 | switch_sfdr | at least 90 | dB | 117.63 | 132.24 | 111.56 |  | schematic |
 | switch_sfdr_mismatch | at least 90 | dB |  |  |  | 118.67 (3 samples) | schematic |
 | bias_startup | at most 10 | us | 0.870953 | 1.26511 | 0.49196 |  | schematic |
-| logic_bench | at most 0 |  |  |  |  |  | not measured |
-| logic_reset | at most 0 |  |  |  |  |  | not measured |
-| flow_violations | at most 0 |  |  |  |  |  | not measured |
-| flow_slack_slow | at least 0 | ns |  |  |  |  | not measured |
-| flow_slack_fast | at least 0 | ns |  |  |  |  | not measured |
+| logic_bench | at most 0 |  | 0.0 |  |  |  | RTL in Icarus |
+| logic_reset | at most 0 |  | 0.0 |  |  |  | RTL in Icarus |
+| flow_violations | at most 0 |  | 0.0 |  |  |  | OpenROAD flow |
+| flow_slack_slow | at least 0 | ns | 0.8628 |  |  |  | OpenROAD flow |
+| flow_slack_fast | at least 0 | ns | 0.0925 |  |  |  | OpenROAD flow |
 | ota_tail_headroom | at least 0.1 | V | 0.701619 | 0.4636 | 0.951131 |  | extracted ota |
 | dac_switch_ron | at most 2000 | ohm | 917.965 | 995.953 | 889.649 |  | extracted integ1_sc |
 | int2_track_ron | at most 19000 | ohm | 5111.37 | 9845.46 | 2280.28 |  | extracted integ1_sc |
@@ -102,11 +105,13 @@ KLayout and Magic, LVS and extraction, and its slew bench read:
 |---|---|---|---|---|---|---|---|
 | integrator1_slew | at least 5 | V/us | 22.4916 | 13.2965 | 35.2601 |  | layout |
 
-The power row is judged at tt only. The same top_sine runs read 120.9 uW at
-ss_cold and 233.2 uW at ff_hot, and the reference supplied 1.7 uW at tt apart
-from the supply. The top_spectrum record, a -3 dBFS tone at 3 kHz over 4096
-clocks at tt, gives in-band third and fifth harmonics of -94.0 and -87.5 dBc.
-Its spectrum is `doc/figures/spectrum_tt.png`.
+The power row is judged at tt only. The same top_sine runs read
+121.0 uW at ss_cold and 233.0 uW at ff_hot, and the reference supplied
+1.7 uW at tt apart from the supply. The top_spectrum record, a -3 dBFS
+tone at 3 kHz over 4096 clocks at tt with the controller acting, gives in-band
+third and fifth harmonics of -94.5 and -87.1 dBc. The datasheet,
+`doc/datasheet.rst`, gives the model's figures at each corner, the power by
+block and the noise estimate.
 
 The resonator keeps the ideal loop above 80 dB for every tone of the band
 (`make tones`, 65536 clocks, -3 dBFS, 1 to 15 kHz in 1 kHz steps and every
