@@ -6,6 +6,7 @@ import os
 import sys
 
 import figures
+from results_table import list_table
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 VDD_TT = 1.8
@@ -30,42 +31,34 @@ NOISE_ROWS = (
     ("OTA share, of 4kT/Cs1 (budget 0.5)", "ota_share_of_4ktc", "{:.2f}"),
 )
 
-LOGS = {"model": "command.log", "top_sine": "post.log", "int1_noise": "run.log",
-        "ota_op": "run.log", "clock_gen": "run.log", "comparator": "run.log",
-        "switch_sfdr": "run.log"}
+def log_path(spec, bench, corner, name):
+    """The log that holds a bench's figure. int1_noise is read from the model
+    bench's own run of it, because no row reads it directly."""
+    if bench == "int1_noise":
+        return os.path.join(spec, "model", corner, "int1_noise", "run.log")
+    if bench == "model":
+        return os.path.join(spec, bench, corner, "command.log")
+    if bench == "top_sine" and name != "power_uw":
+        return os.path.join(spec, bench, corner, "post.log")
+    return os.path.join(spec, bench, corner, "run.log")
 
 
 def figure(spec, bench, corner, name):
-    """One printed figure of a bench's run at a corner. int1_noise is read
-    from the model bench's own run of it, because no row reads it directly."""
-    path = os.path.join(spec, bench, corner, LOGS.get(bench, "run.log"))
-    if bench == "int1_noise":
-        path = os.path.join(spec, "model", corner, "int1_noise", "run.log")
+    """One printed figure of a bench's run at a corner."""
+    path = log_path(spec, bench, corner, name)
     try:
         with open(path) as handle:
             text = handle.read()
     except OSError as error:
         raise figures.FigureError(f"{path}: {error}")
-    if bench == "top_sine" and name == "power_uw":
-        path = os.path.join(spec, bench, corner, "run.log")
-        with open(path) as handle:
-            text = handle.read()
     return figures.read(text, [name], path)[name]
-
-
-def table(header, rows):
-    lines = [".. list-table::", "   :header-rows: 1", ""]
-    for cells in [header] + rows:
-        lines.append(f"   * - {cells[0]}")
-        lines += [f"     - {cell}" for cell in cells[1:]]
-    return "\n".join(lines)
 
 
 def model_table(spec):
     rows = []
     for label, bench, name, form in MODEL_ROWS:
         rows.append([label] + [form.format(figure(spec, bench, corner, name)) for corner in CORNERS])
-    return table(["Figure"] + list(CORNERS), rows)
+    return list_table(["Figure"] + list(CORNERS), rows)
 
 
 def noise_table(spec):
@@ -73,7 +66,7 @@ def noise_table(spec):
     for label, name, form in NOISE_ROWS:
         rows.append([label] + [form.format(figure(spec, "int1_noise", corner, name))
                                for corner in CORNERS])
-    return table(["Figure"] + list(CORNERS), rows)
+    return list_table(["Figure"] + list(CORNERS), rows)
 
 
 def power_table(spec):
@@ -85,7 +78,7 @@ def power_table(spec):
             ["comparator (comparator)", f"{figure(spec, 'comparator', 'tt', 'comparator_power_uw'):.2f}"],
             ["boot_switch, both (switch_sfdr)", f"{figure(spec, 'switch_sfdr', 'tt', 'power_uw'):.2f}"],
             ["Whole modulator, -3 dBFS tone (top_sine)", f"{figure(spec, 'top_sine', 'tt', 'power_uw'):.1f}"]]
-    return table(["Block and bench", "Power at tt (uW)"], rows)
+    return list_table(["Block and bench", "Power at tt (uW)"], rows)
 
 
 def main():

@@ -98,12 +98,17 @@ def markdown(config, values_csv, spec_folder=None):
     return "\n".join(lines)
 
 
-def rst(config, values_csv, spec_folder=None):
+def list_table(header, rows):
+    """reStructuredText list-table of a header and rows of cells."""
     lines = [".. list-table::", "   :header-rows: 1", ""]
-    for cells in [HEADER] + table(config, values_csv, spec_folder):
+    for cells in [header] + rows:
         lines.append(f"   * - {cells[0]}")
         lines += [f"     - {cell}" if cell else "     -" for cell in cells[1:]]
     return "\n".join(lines)
+
+
+def rst(config, values_csv, spec_folder=None):
+    return list_table(HEADER, table(config, values_csv, spec_folder))
 
 
 if __name__ == "__main__":
