@@ -316,7 +316,9 @@ the corner as its area does.
    clock after ph1 falls, and the runs end one clock after the record so that
    the last bit is read.
 
-With the controller acting, top_sine at tt read a sampled swing of 23.39 %,
+With the controller acting (signoff sim runs at tt of 23 December 2026 on the
+branch that brought the controller in, both leaves extracted), top_sine at tt
+read a sampled swing of 23.39 %,
 a gain error of 0.0179 % and 161.78 uW, against 23.23 %, 0.0164 % and
 161.61 uW without it (same deck, the record 64 clocks later). The settling
 before the record grew from 64 to 128 clocks, which holds the 64-clock reset
@@ -329,8 +331,9 @@ and H5 at -94.5 and -87.1 dBc, in 2512.8 s of CPU for 4225 clocks.
 ---------------------------------
 
 1. The model bench read an SNDR of 77.98, 78.88 and 78.16 dB on the worst
-   tone at tt, ss_cold and ff_hot against the limit of 80 dB (model run on
-   the extracted leaves, worst tones 5187.5, 1000 and 5312.5 Hz). Without
+   tone at tt, ss_cold and ff_hot against the limit of 80 dB (model bench runs
+   of 23 December 2026 on the extracted leaves, the same in the CI run of
+   08bd5db, worst tones 5187.5, 1000 and 5312.5 Hz). Without
    thermal noise the worst tone reads 79.30, 79.16 and 79.26 dB, and without
    the step error 82.16, 84.06 and 80.47 dB, so both the noise and the step
    error of integrator1 take the row below its limit. These are the first of
