@@ -11,12 +11,27 @@ int1_settle: integrator1 step error for six values of U - V
 * clocks and the sixth period, clocks 40 to 45, is measured, because the
 * virtual grounds need about 30 clocks to settle to vcmi (see ota1_slew).
 *
-* Each step is X1 at the end of ph2, and at the end of the next ph1, less X1 at
-* the end of the ph1 before it. The six steps add to zero, so their mean is the
-* part common to every step (charge injection of the switches). That mean is
-* taken off before each step is compared with a1 (U - V), and the rest is given
-* as a share of the ideal step, negative when a step falls short. Gain and
-* settling errors count, a constant offset does not.
+* X1 is read as the voltage across Ci1, out less virtual ground on each side,
+* which is the charge that the integrator keeps; it differs from outp - outn by
+* the virtual-ground voltage, X1 over the OTA's gain and whatever a switch
+* edge puts there for a moment. Three sets of steps are given, each from a
+* read 1 ns before the edge named:
+*   ph2    end of ph2 less end of the ph1 before it
+*   ph1    end of the next ph1 less end of the ph1 before it
+*   state  end of ph2 less end of the ph2 before it
+* The state step is what the integrator keeps from one clock to the next: the
+* charge that Cs1 still holds when ph2 opens is lost, and ph1 moves no charge
+* onto Ci1 for good. The ph1 step also carries what ph1 puts on the virtual
+* ground and takes off again in the next ph2: in the extracted cell the Cs1
+* bottom plates couple to the virtual grounds while they move from V to the
+* next input, which reads as up to 0.03 % on the -0.3 step. The model takes
+* the state steps; the row int1_settling takes the ph1 steps.
+*
+* The six steps of each set add to zero, so their mean is the part common to
+* every step (charge injection of the switches). That mean is taken off before
+* each step is compared with a1 (U - V), and the rest is given as a share of
+* the ideal step, negative when a step falls short. Gain and settling errors
+* count, a constant offset does not.
 
 .include $ROOT/cells/integrator1.spice
 .include $ROOT/cells/integrator2.spice
@@ -86,11 +101,17 @@ xcmp  sump sumn phc rst dcmp dcmpb vdd 0 comparator
 
 .csparam period = {tclk}
 .csparam half   = {vdd/2}
+* X1 is read 1 ns before each phase's falling edge passes half the supply.
+* Each edge takes about 40 ps, and
+* in it the switches of the next stage kick X1 by up to 80 uV for a moment that
+* leaves the charge on Ci1 as it was; a read at the crossing itself caught that
+* kick and gave step errors that moved with the time points.
+.csparam lead   = 1e-9
 
 .control
-save v(x1p) v(x1n) v(ph1) v(ph2)
+save v(x1p) v(x1n) v(xint1.vgp) v(xint1.vgn) v(ph1) v(ph2)
 run
-let x1 = v(x1p) - v(x1n)
+let x1 = v(x1p) - v(x1n) + v(xint1.vgp) - v(xint1.vgn)
 let a1 = 4/28
 
 * U - V of each step, in the order of the pattern
@@ -101,7 +122,7 @@ let step_minus_1p0   = -1
 let step_minus_0p3   = -0.3
 let step_plus_0p3    = 0.3
 
-* steps at the end of ph2 and at the end of the next ph1
+* steps at the end of ph2, at the end of the next ph1, and from ph2 to ph2
 let clock = 39
 foreach label minus_1p707 plus_1p707 plus_1p0 minus_1p0 minus_0p3 plus_0p3
   let clock = clock + 1
@@ -110,33 +131,46 @@ foreach label minus_1p707 plus_1p707 plus_1p0 minus_1p0 minus_0p3 plus_0p3
   meas tran tsample when v(ph1)=half fall=1 from=$&tfrom
   meas tran tend when v(ph2)=half fall=1 from=$&tsample
   meas tran tnextsample when v(ph1)=half fall=1 from=$&tnext
-  meas tran xs find x1 at=$&tsample
-  meas tran xe find x1 at=$&tend
-  meas tran xn find x1 at=$&tnextsample
+  let tprev = tsample - period
+  meas tran tprevend when v(ph2)=half fall=1 from=$&tprev
+  let tread_s = tsample - lead
+  let tread_e = tend - lead
+  let tread_n = tnextsample - lead
+  let tread_p = tprevend - lead
+  meas tran xs find x1 at=$&tread_s
+  meas tran xe find x1 at=$&tread_e
+  meas tran xn find x1 at=$&tread_n
+  meas tran xp find x1 at=$&tread_p
   let ph2_{$label} = xe - xs
   let ph1_{$label} = xn - xs
+  let state_{$label} = xe - xp
 end
 
 * part common to every step
 let offset2 = (ph2_minus_1p707 + ph2_plus_1p707 + ph2_plus_1p0 + ph2_minus_1p0 + ph2_minus_0p3 + ph2_plus_0p3)/6
 let offset1 = (ph1_minus_1p707 + ph1_plus_1p707 + ph1_plus_1p0 + ph1_minus_1p0 + ph1_minus_0p3 + ph1_plus_0p3)/6
+let offset3 = (state_minus_1p707 + state_plus_1p707 + state_plus_1p0 + state_minus_1p0 + state_minus_0p3 + state_plus_0p3)/6
 
 foreach label minus_1p707 plus_1p707 plus_1p0 minus_1p0 minus_0p3 plus_0p3
   let error2 = 100*((ph2_{$label} - offset2)/(a1*step_{$label}) - 1)
   let error1 = 100*((ph1_{$label} - offset1)/(a1*step_{$label}) - 1)
+  let error3 = 100*((state_{$label} - offset3)/(a1*step_{$label}) - 1)
   let error1_{$label} = error1
   echo "ph2_error_{$label}_pct = $&error2"
   echo "ph1_error_{$label}_pct = $&error1"
+  echo "state_error_{$label}_pct = $&error3"
 end
 
 let offset2uv = 1e6*offset2
 let offset1uv = 1e6*offset1
+let offset3uv = 1e6*offset3
 let settle = abs(error1_plus_1p707)
 if abs(error1_minus_1p707) > settle
   let settle = abs(error1_minus_1p707)
 end
 echo "ph2_offset_uv = $&offset2uv"
 echo "ph1_offset_uv = $&offset1uv"
+echo "state_offset_uv = $&offset3uv"
 echo "settle_error_pct = $&settle"
 rusage time
 .endc

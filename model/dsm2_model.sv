@@ -16,7 +16,8 @@ module dsm2_model #(
     parameter real GAIN1_DB = 1000.0,
     parameter real GAIN2_DB = 1000.0,
 
-    // first-integrator step error at the end of ph1, percent of a1 (U - V)
+    // first-integrator step error, percent of a1 (U - V): the step that Ci1
+    // keeps from one clock to the next (int1_settle, state steps)
     parameter real STEP0    = -1.70711,
     parameter real STEP1    = -1.0,
     parameter real STEP2    = -0.3,

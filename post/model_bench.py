@@ -53,7 +53,7 @@ BLOCKS = {
     "ota1_loop": ["dc_gain_db"],
     "ota2_loop": ["dc_gain_db"],
     "int1_resonator": ["resonator_g"],
-    "int1_settle": [f"ph1_error_{label}_pct" for label in STEP_LABELS],
+    "int1_settle": [f"state_error_{label}_pct" for label in STEP_LABELS],
     "int1_noise": ["noise_in_uv", "noise_ph1_uv", "noise_ph2_uv", "poly_ktc_ratio"],
     "dsm2_dc": ["rst_release_clocks"],
 }
@@ -143,7 +143,7 @@ def parameters(blocks, vdd, full_scale=1.0):
         g=blocks["int1_resonator"]["resonator_g"],
         gain1_db=blocks["ota1_loop"]["dc_gain_db"],
         gain2_db=blocks["ota2_loop"]["dc_gain_db"],
-        errors=tuple(settle[f"ph1_error_{label}_pct"] for label in STEP_LABELS),
+        errors=tuple(settle[f"state_error_{label}_pct"] for label in STEP_LABELS),
         x1_max=swing, x2_max=swing,
         noise=blocks["int1_noise"]["noise_in_uv"] * 1e-6 / full_scale)
 
