@@ -171,14 +171,17 @@ allow were run once outside CI, and every block met its rows there.
 =========
 
 The tables below give every row of the sign-off from the CI run of
-23 December 2026 on a fresh clone of commit 08bd5db (3204 s of wall time on
-8 cores). The tables were written by post/results_table.py from that run's
+23 December 2026 on a fresh clone of commit ff82848 (1834 s of wall time on
+8 cores), in which both configurations ended in SIGNOFF PASS. The tables were written by post/results_table.py from that run's
 spec/values.csv (make datasheet) and are included here unchanged. The Source
 column names the leaves that a transistor row's bench simulated extracted;
 the other cells of those benches are schematics with estimated wire loads.
 Rows of the model come from the SystemVerilog model with its parameters taken
 at the same corner from the block benches on the extracted leaves, and its
-thermal noise is an estimate from .noise. The sndr row is not met (section 8).
+thermal noise is an estimate from .noise. The model takes the first
+integrator's step error as the step that Ci1 keeps from one ph2 to the next
+(design notes, section 1.11). The dr row, a stretch row, is not met at ff_hot
+(section 8).
 
 .. include:: results_modulator.rst
 
@@ -224,9 +227,11 @@ ph2 noise given as a fraction of 4kT/Cs1 against its budget of 0.5.
 
 .. include:: table_noise.rst
 
-OTA1's share is several times its budget. About half of the ph2 noise comes
-from OTA1's first-stage NMOS loads (design notes, section 1.10). Thermal noise
-alone holds the SNR of a -3 dBFS tone near 87 dB at tt.
+OTA1's share is several times its budget. OTA1's first-stage loads and its
+input pair each give about a quarter of the ph2 noise, and its output stage a
+fifth (design notes, section 1.10). Thermal noise
+alone puts the model's in-band noise at -88.2 dBFS at tt and -86.9 dBFS at
+ff_hot (the dr row), which limits a -3 dBFS tone to about 85 and 84 dB.
 
 7 Typical curves
 ================
@@ -239,9 +244,10 @@ at 40 dB a decade, as a second-order loop gives.
 .. image:: figures/spectrum_tt.png
 
 The model's SNDR against the level of a 1062.5 Hz tone and against the
-frequency of a -3 dBFS tone is shown below for each corner (make sweeps, on
-the parameters of the model bench runs of 23 December 2026, commit 26805da,
-with the .noise estimate of thermal noise).
+frequency of a -3 dBFS tone is shown below for each corner
+(post/model_sweeps.py, what make sweeps runs, on the model bench folders of
+the same CI run, with the .noise estimate of thermal noise; design notes,
+section 3.2).
 
 .. image:: figures/sndr_amplitude.png
 
@@ -268,7 +274,7 @@ on the left and the capacitor arrays and switches on the right.
 ============
 
 The rows and targets below are not met. signoff/pending lists them with
-their reasons, and CI prints that list.
+their reasons, and CI prints that list. Neither gates the sign-off.
 
 .. list-table::
    :header-rows: 1
@@ -276,16 +282,11 @@ their reasons, and CI prints that list.
 
    * - Item
      - State
-   * - sndr
-     - not met: the model reads 77.98, 78.88 and 78.16 dB at tt, ss_cold and
-       ff_hot against 80 dB, after three recorded attempts (design notes,
-       section 3.1). OTA1's sampled noise and a step error of the first
-       integrator that depends on the input take it below the limit.
    * - dr (stretch)
-     - 87.07 to 87.92 dB against 88 dB, from the same thermal noise
+     - 88.22 and 88.12 dB at tt and ss_cold, 86.94 dB at ff_hot against
+       88 dB, from the thermal noise of the first integrator
    * - OTA1 noise budget
      - OTA1's share of the sampled noise is 2.9 to 4.0 times 4kT/Cs1 against
-       a budget of 0.5 (section 6)
-   * - Fault cg_crossed_model
-     - moves the model's sndr from 77.98 to 73.08 dB at tt (run by hand), but
-       sign-off can count it only once the design meets sndr
+       a budget of 0.5 (section 6). On the schematic at ff_hot, halving Rc
+       would lower the noise by 8 % and doubling Cc by 6 %; neither is drawn
+       (design notes, section 3.1).

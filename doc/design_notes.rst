@@ -336,27 +336,32 @@ and H5 at -94.5 and -87.1 dBc, in 2512.8 s of CPU for 4225 clocks.
    08bd5db, worst tones 5187.5, 1000 and 5312.5 Hz). Without
    thermal noise the worst tone reads 79.30, 79.16 and 79.26 dB, and without
    the step error 82.16, 84.06 and 80.47 dB, so both the noise and the step
-   error of integrator1 take the row below its limit. These are the first of
-   the recorded attempts on the sndr row (section 3).
+   error, as int1_settle then read it (section 1.11), took the row below its
+   limit. These are the first of
+   the recorded attempts on the sndr row (section 3.1).
 2. OTA1's sampled noise missed its budget. At ff_hot (Cs1 of 0.875 pF, 70 C)
    half of 4kT/Cs1 is 1.08e-8 V2, or 104 uV RMS a sample, and int1_noise
    gives 287 uV in ph2 against 95.5 uV in ph1. Taking the ph2 kT/C of Cs1 as
    equal to that of ph1 leaves about 271 uV for the OTA, 6.8 times its budget
    in power, and the total of 302.7 uV a sample lies at -88.4 dBFS in the
    band against the budget's -92.2 dBFS. ngspice's summary of the ph2 noise
-   at tt, read once from a copy of the deck with a summary point, puts 51 %
-   of it in the first-stage NMOS loads (w=8 l=4), 25 % in the input pair and
-   12 % in the output NMOS. The input pair's gate capacitance on the virtual
-   ground also raises the input-referred noise by (Cs1 + Cp)/Cs1.
-3. The step error at the end of ph1 is not a function of the step alone. The
-   +-0.3 steps read +0.076 % at tt (about 30 uV on X1 for U = +0.7 and
-   V = +1) and -0.094 % at ss_cold, more than the +-1.707 steps. A rerun at tt
-   with reltol 1e-5 moved the +-0.3 steps by under 0.006 %, so the error is
-   the circuit's and not the simulator's. The model reads it as distortion, as
-   the six points give it, and it costs 2 to 5 dB. The transistor record of
-   top_spectrum, with no noise, reads 83.7 to 84.1 dB at 3 kHz, where the
-   model with the tt step errors and no noise reads 85.1 dB and the ideal loop
-   94.7 dB on the same 4096 clocks, so the model does not overstate it.
+   at tt, read once from a copy of the deck with a summary point, was first
+   taken as 51 % in the first-stage NMOS loads (w=8 l=4), 25 % in the input
+   pair and 12 % in the output NMOS. A second reading of the summary on the
+   schematic at tt (23 December 2026, each device's total taken once) puts
+   26 % in the loads, 26 % in the input pair, 13 % in the output NMOS, 8 % in
+   the output PMOS and most of the rest in the top-plate and DAC switches
+   (the ph2 kT/C of Cs1). The first reading is withdrawn; the script that
+   made it was not kept. The input
+   pair's gate capacitance on the virtual ground also raises the
+   input-referred noise by (Cs1 + Cp)/Cs1.
+3. The step error at the end of ph1 was not a function of the step alone.
+   The +-0.3 steps read +0.076 % at tt (about 30 uV on X1 for U = +0.7 and
+   V = +1) and -0.094 % at ss_cold, more than the +-1.707 steps. A rerun at
+   tt with reltol 1e-5 moved the +-0.3 steps by under 0.006 %, so it was not
+   the simulator's tolerance. The model read it as distortion, and it cost 2
+   to 5 dB. Section 1.11 gives its causes, which lay in how int1_settle read
+   X1 and not in the integrator's charge.
 4. At ss_cold the first seven steps after reset release missed a1 (U - V) by
    up to 0.19, and the replayed model carried that error to 62 %. The
    comparison starts 8 clocks after release, over 256 clocks of a 266-clock
@@ -364,6 +369,46 @@ and H5 at -94.5 and -87.1 dBc, in 2512.8 s of CPU for 4225 clocks.
 5. The ss models failed ngspice's parameter check in the model command's own
    decks (Pclm below zero in one pfet bin). Each deck sets ng_nomodcheck in its
    .spiceinit, and g then matches int1_resonator's own runs exactly.
+
+1.11 Reading the step error
+---------------------------
+
+The step error that the model took from int1_settle came from two effects of
+the read and not of the charge that integrator1 keeps. Each was found on a
+copy of the int1_settle deck at tt that wrote X1, the virtual grounds and the
+phases, run by hand on 23 December 2026.
+
+1. int1_settle read X1 at the instant each phase's falling edge passed half
+   the supply. The edges take about 40 ps, and in them the switches of the
+   next stage kick outp - outn by up to 80 uV for a moment. At the 41.5-clock
+   edge X1 moved 26 uV between two time points 8 ps apart, and a read at the
+   crossing from the written record differed from the deck's own measure by
+   42 uV. On the schematic at tt the six ph1 errors read -0.028, +0.005,
+   +0.031, +0.026, +0.001 and -0.025 % (-1.707, -1.0, -0.3, +0.3, +1.0 and
+   +1.707); read 1 ns before each edge they read -0.044, -0.040, -0.045,
+   -0.048, -0.045 and -0.040 %, a gain error of 0.044 % with a spread of
+   0.004 %. The same deck with an ideal OTA in integrator1 (gm of 0.25 mS,
+   gain of 1e5), read at the crossing, gave a spread of 0.028 %, so the
+   spread did not come from OTA1. That run was not repeated with the 1 ns
+   read.
+2. On the extracted leaves the 1 ns read still left the -0.3 step 0.03 % to
+   0.1 % apart from the others (ss_cold: -0.116 and -0.122 % on the +-0.3
+   steps, against -0.006 to +0.010 % on the +-1.707 steps), and the model
+   then read 79.42, 74.75 and 80.11 dB at tt, ss_cold and ff_hot. X1 is now
+   read as the voltage across Ci1 (out less virtual ground on each side),
+   which holds the charge, and the bench gives a third set of steps, from the
+   end of one ph2 to the end of the next (the state step), beside the ph2
+   and ph1 steps. In the extracted cell the ph1 steps still read up to
+   0.03 % apart on the -0.3 step, because the Cs1 bottom plates couple to the
+   virtual grounds (section 1.6, item 7) while they move from V to the next
+   input in ph1, and the next ph2 takes that charge off again. The state
+   steps read 0.029, 0.030, 0.028, -0.003, 0.032 and 0.033 % at tt (model
+   bench run of 23 December 2026 on the extracted leaves).
+3. The model takes the state steps, because its X1 keeps a step error from
+   one clock to the next. The ph1 read transient, which reaches integrator2
+   and the adder but not the charge on Ci1, is not in the model. Both paths
+   are shaped by the first integrator or by the whole loop; the model does not
+   give a figure for them. The row int1_settling still takes the ph1 steps.
 
 2 Simulation time
 =================
@@ -654,69 +699,141 @@ startup_disabled 0.3 s, and run_counts_in_reset runs no ngspice.
      - 0.0
      - 3
 
-3 Rows not met
-==============
+The CI run of 23 December 2026 on a fresh clone of commit ff82848, with the
+same decks and tolerances, took 1834 s (30.6 minutes) of wall time. Its
+top_spectrum took 1458.7 s of CPU and top_sine 373.8, 372.2 and 396.8 s, about
+half the figures above for the same decks, so that host ran each deck faster;
+the table above stays the record of the earlier run.
+
+3 Rows met late
+===============
 
 3.1 SNDR on the model
 ---------------------
 
-The sndr row (at least 80 dB on the worst tone of the set, every corner) is
-not met. Each attempt below ran the model bench (signoff sim
-signoff/modulator.toml model) on the extracted leaves, on 23 December 2026.
-bias_gen is drawn as a schematic, so the second and third attempts changed its
-OTA1 reference mirror (xmib1) and needed no new layout.
+The sndr row (at least 80 dB on the worst tone of the set, every corner) was
+not met in the first three attempts below and is met in the fourth. Each
+attempt ran the model bench (signoff sim signoff/modulator.toml model) on the
+extracted leaves, on 23 December 2026. bias_gen is drawn as a schematic, so
+the second and third attempts changed its OTA1 reference mirror (xmib1) and
+needed no new layout. The fourth changed no circuit: it changed how
+int1_settle reads the step error that the model takes (section 1.11).
 
 .. list-table::
    :header-rows: 1
 
    * - Attempt
-     - OTA1 reference
+     - Change
      - tt (dB)
      - ss_cold (dB)
      - ff_hot (dB)
    * - 1, the design as drawn
-     - 3 uA
+     - OTA1 reference 3 uA
      - 77.98
      - 78.88
      - 78.16
    * - 2
-     - 4 uA
+     - OTA1 reference 4 uA
      - 79.23
      - (not run)
      - (not run)
    * - 3
-     - 5 uA
+     - OTA1 reference 5 uA
      - 79.59
      - (not run)
      - 79.88
+   * - 4
+     - 3 uA; X1 read 1 ns before each edge
+     - 79.42
+     - 74.75
+     - 80.11
+   * - 4, adopted
+     - 3 uA; charge on Ci1, state steps
+     - 81.78
+     - 81.50
+     - 81.56
 
 Attempt 1 split the loss into its two causes (section 1.10, item 1). More
 current in OTA1 sped up its settling, and the +-0.3 step errors at tt fell
 from +0.076 and +0.019 % to +0.055 and -0.004 % (4 uA) and +0.039 and
 -0.022 % (5 uA). At ff_hot with 5 uA the +-1.0 steps still read -0.045 and
 -0.051 %, and the sampled noise rose from 302.7 to 309.8 uV a sample. The gain
-per step of current fell from 1.25 dB to 0.36 dB at tt, so the row is not
+per step of current fell from 1.25 dB to 0.36 dB at tt, so the row was not
 reached by bias alone, and the 5 uA reference would take the supply power at
-tt from 162 to about 228 uW. The design keeps 3 uA, and the row stands in the
-pending list with the best figure of the design as drawn, 77.98 dB at tt.
+tt from 162 to about 228 uW. The design keeps 3 uA.
 
-Both causes lie in OTA1. About half of its sampled noise comes from the
-first-stage NMOS loads. The source of the step error that does not grow with
-the step was not isolated. One candidate, not yet tested, is the output
-stage in ph1, where the class-AB gates are reset to ibias while the output
-settles again against the loads of integrator2 and the adder. Meeting the row
-needs first-stage loads of lower gm and a step error traced to its source,
-which means a new OTA and its layout and a full run of every bench.
+The step error of attempts 1 to 3 was mostly the read of section 1.11. With
+the state steps the model's step errors are a gain error of about 0.03 % at
+every corner, within 0.035 % of each other, and the row is met with 1.5 to
+1.8 dB to spare. The thermal noise is unchanged: the model without noise and
+without step error (sndr_worst_tone_quiet_db and sndr_worst_tone_linear_db)
+is printed beside it in each run.
+
+The CI run of 23 December 2026 on a fresh clone of commit ff82848 read the
+same figures (81.78, 81.50 and 81.56 dB, worst tones in its log), and the
+planted crossed-Cg patch, run through the model bench, took sndr to 74.59 to
+75.78 dB, so signoff counts that fault.
+
+The transistor record gives a check on the model. top_spectrum at tt, with
+no thermal noise in ngspice, read 83.69 dB in that run (-3 dBFS at 3 kHz,
+4096 clocks, 11 noise bins after the signal and DC bins). The model with the
+tt parameters of the run and no noise read 85.94 dB on its own 4096-clock
+record of the same tone and 85.99 dB on 65536 clocks; with the step errors of
+the old read, 81.83 and 82.34 dB; with no step error, 94.59 and 87.30 dB.
+The same model with a seeded input noise of 70, 140 and 200 uV RMS a sample
+read 83.71, 89.01 and 84.31 dB on 4096 clocks, so a 4096-clock figure moves
+by several dB from one sequence to the next. These model runs were made by
+hand on the run's parameters and not kept. The transistor record lies 2.3 dB
+under the model without noise, inside that spread; the simulator's own step
+residual (section 2) and the ph1 read transient of section 1.11, which the
+model leaves out, were not separated on this record.
+
+Lowering OTA1's sampled noise was tried on copies of the int1_noise and
+ota1_loop decks (schematic OTA, by hand, 23 December 2026), none adopted:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change to OTA1
+     - Noise at ff_hot
+     - Loop unity, phase margin at ff_hot
+   * - none
+     - 293.5 uV
+     - 26.5 MHz, 102 deg
+   * - Rc of l = 4 (half)
+     - 269.0 uV
+     - 21.8 MHz, 84 deg
+   * - Cc doubled (a cap_mim_m3_2 over each Cc)
+     - 274.6 uV
+     - 14.8 MHz, 117 deg
+   * - Cc doubled, Rc of l = 4
+     - 240.4 uV
+     - 11.6 MHz, 94 deg
+   * - Cc doubled, Rc of l = 4, 4 uA reference
+     - 243.5 uV
+     - 14.8 MHz, 99 deg
+   * - 2 uA reference
+     - 286.8 uV
+     - 17.1 MHz, 94 deg
+
+The sampled noise does not fall as 1/Cc, because about half of it lies
+between 30 MHz and 300 MHz, above the loop's unity gain, where Rc decouples
+Cc from the output. A smaller Rc lowers it by 8 % for 18 deg of phase margin.
+Each change needs a new OTA layout, and each halving of the bandwidth costs
+settling at ss_cold, so the noise stays in the pending list
+(noise_integrator1) as a design target for the fourth-order loop.
 
 3.2 Model sweeps
 ----------------
 
-make sweeps ran the model on the parameters of the model bench runs of
-23 December 2026 (commit 26805da, leaves extracted), with the thermal noise
-estimate, for a 1062.5 Hz tone from -80 to 0 dBFS in 5 dB steps and for
+post/model_sweeps.py (what make sweeps runs) was given the model bench
+folders of the CI run of 23 December 2026 on a fresh clone of commit ff82848
+(leaves extracted, state steps), with the thermal noise estimate. It ran a 1062.5 Hz tone from -80 to 0 dBFS in 5 dB steps and
 -3 dBFS tones from 0.5 to 16 kHz in 500 Hz steps, at each corner. Every point
 ran. The figures below summarise them, and doc/figures/sndr_amplitude.png
-and doc/figures/sndr_frequency.png plot them.
+and doc/figures/sndr_frequency.png plot them. The sweeps of commit 26805da,
+with the step errors of the old read, had put the worst -3 dBFS tone at
+79.30, 78.77 and 79.14 dB.
 
 .. list-table::
    :header-rows: 1
@@ -727,17 +844,20 @@ and doc/figures/sndr_frequency.png plot them.
      - Worst -3 dBFS tone
      - Tones under 80 dB
    * - tt
-     - 79.53 dB at -5 dBFS
-     - 49.1 dB (overload)
-     - 79.30 dB at 5 kHz
-     - 4.5 and 5 kHz
+     - 81.76 dB at -5 dBFS
+     - 49.5 dB (overload)
+     - 81.86 dB at 500 Hz
+     - none
    * - ss_cold
-     - 81.40 dB at -5 dBFS
-     - 49.0 dB (overload)
-     - 78.77 dB at 1 kHz
-     - 0.5 to 2.5 kHz
-   * - ff_hot
-     - 80.60 dB at -5 dBFS
+     - 83.72 dB at -5 dBFS
      - 48.9 dB (overload)
-     - 79.14 dB at 5 kHz
-     - 5 kHz
+     - 82.06 dB at 500 Hz
+     - none
+   * - ff_hot
+     - 82.24 dB at -5 dBFS
+     - 49.5 dB (overload)
+     - 81.62 dB at 500 Hz
+     - none
+
+The sweep's tones lie on a 500 Hz grid of 65536 clocks, not on the bins of
+the sndr row's tone set, so its worst tone may read above that row.

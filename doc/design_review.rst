@@ -36,8 +36,10 @@ reading of the plan and the specification gave findings S1 to S3.
        error moves the 256-clock X1 RMS by 10 to 22 %.
      - The model's first integrator is driven by the transistor run's input
        and decisions, from its X1 and X2 at release, read at the same instant.
-     - Row model_agreement on the model bench: 0.042, 0.045 and 0.029 % at
-       tt, ss_cold and ff_hot (model bench runs of 23 December 2026, leaves
+     - Row model_agreement on the model bench: 0.052, 0.098 and 0.058 % at
+       tt, ss_cold and ff_hot in the CI run of ff82848, with the state steps
+       of design notes section 1.11, after 0.042, 0.045 and 0.029 % with the
+       earlier read (model bench runs of 23 December 2026, leaves
        extracted). An input shift of +-1e-4 moved the tt figure from 0.074 to
        0.069 and 0.082 %, and Ci1 of 24 units in the model alone read 16.8 %
        on a stored tt record (tests/test_model_agreement.py).
@@ -76,8 +78,8 @@ reading of the plan and the specification gave findings S1 to S3.
      - Cc about 0.9 pF, gm1 about 100 uS, noise budget taken at ff_hot.
      - int1_noise at ff_hot puts OTA1's share at 4.0 times 4kT/Cs1 against
        the budget of 0.5, so the finding stands in the pending list, and the
-       model's DR reads 87.1 to 87.9 dB (design notes, sections 1.10 and
-       3.1).
+       model's DR reads 88.22, 88.12 and 86.94 dB at tt, ss_cold and ff_hot
+       in the CI run of ff82848 (design notes, sections 1.10 and 3.1).
    * - R7
      - medium
      - The overload counter keeps counting through its own reset, so the loop
@@ -140,8 +142,8 @@ reading of the plan and the specification gave findings S1 to S3.
        integration error at several values of U - V.
      - top_spectrum, which prints h3_dbc and h5_dbc beside sndr_db, and
        top_sine's int1_step_residual_uv, the X1 step error left by a linear
-       fit in U and V. The model's step-dependent error is on the pending
-       list.
+       fit in U and V. The model takes int1_settle's state step error at six
+       values of U - V at each corner (design notes, section 1.11).
    * - S2
      - high
      - The ideal loop gives 79.0 dB at 5.06 kHz, so a row taken only near
@@ -253,10 +255,13 @@ that uses ota or integ1_sc simulated them extracted.
      - At ss_cold the largest step was 3.5 % short 100 ns after ph2d, and no
        row looked at settling.
      - Most of that shortfall came from the first step after reset (design
-       notes, section 1.5, item 2). int1_settle gives the X1 error of six
-       steps at the end of ph2 and of the next ph1.
-     - Own row int1_settling, at most 0.1 % at every corner. CI run
-       (extracted): 0.011, 0.014 and 0.022 % at tt, ss_cold and ff_hot.
+       notes, section 1.5, item 2). int1_settle gives the error of six
+       steps at the end of ph2, of the next ph1 and from ph2 to ph2, read
+       from the charge on Ci1 1 ns before each edge (design notes, section
+       1.11).
+     - Own row int1_settling, at most 0.1 % at every corner. CI run of
+       ff82848, with the read of design notes section 1.11 (extracted):
+       0.035, 0.042 and 0.036 % at tt, ss_cold and ff_hot.
    * - R21
      - medium
      - The DAC kick took a virtual ground and its Cs1 top plate below zero,

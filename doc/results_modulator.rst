@@ -1,4 +1,4 @@
-.. Written by post/results_table.py from /tmp/fresh2/main/build/signoff/modulator/spec/values.csv, not by hand.
+.. Written by post/results_table.py from /work/runs/ci_ff82848/modulator/spec/values.csv, not by hand.
 
 .. list-table::
    :header-rows: 1
@@ -22,25 +22,25 @@
    * - sndr
      - at least 80
      - dB
-     - 77.9842
-     - 78.8751
-     - 78.1631
+     - 81.78
+     - 81.499
+     - 81.5644
      -
      - model
    * - dr
      - at least 88 (stretch)
      - dB
-     - 87.0679
-     - 87.9181
-     - 87.3552
+     - 88.2161
+     - 88.123
+     - 86.9384
      -
      - model
    * - model_agreement
      - at most 10
      - %
-     - 0.0417
-     - 0.045
-     - 0.029
+     - 0.052
+     - 0.0983
+     - 0.0581
      -
      - model
    * - int1_swing
@@ -230,9 +230,9 @@
    * - int1_settling
      - at most 0.1
      - %
-     - 0.0111473
-     - 0.0138847
-     - 0.0223424
+     - 0.0348781
+     - 0.04162
+     - 0.0357593
      -
      - extracted integ1_sc and ota
    * - comparator_decision

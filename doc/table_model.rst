@@ -1,4 +1,4 @@
-.. Written by post/datasheet_tables.py from /tmp/fresh2/main/build/signoff/modulator/spec, not by hand.
+.. Written by post/datasheet_tables.py from /work/runs/ci_ff82848/modulator/spec, not by hand.
 
 .. list-table::
    :header-rows: 1
@@ -8,37 +8,37 @@
      - ss_cold
      - ff_hot
    * - SNDR, worst tone of the set (dB)
-     - 77.98
-     - 78.88
-     - 78.16
+     - 81.78
+     - 81.50
+     - 81.56
    * - Worst tone (Hz)
-     - 5187.5
      - 1000.0
-     - 5312.5
+     - 1000.0
+     - 5187.5
    * - Worst tone without thermal noise (dB)
-     - 79.30
-     - 79.16
-     - 79.26
+     - 82.53
+     - 83.55
+     - 84.34
    * - Worst tone without step error (dB)
-     - 82.16
+     - 83.76
      - 84.06
-     - 80.47
+     - 80.56
    * - Dynamic range (dB)
-     - 87.07
-     - 87.92
-     - 87.36
+     - 88.22
+     - 88.12
+     - 86.94
    * - X1 RMS error against the transistors, replayed (%)
-     - 0.042
-     - 0.045
-     - 0.029
+     - 0.052
+     - 0.098
+     - 0.058
    * - X1 RMS error, free-running, gates nothing (%)
-     - 12.55
-     - 0.04
-     - 4.75
+     - 0.05
+     - 1.11
+     - 12.45
    * - X1 peak of the model, 65536 clocks (%)
-     - 26.1
-     - 25.3
-     - 25.6
+     - 25.9
+     - 26.8
+     - 26.0
    * - X1 sampled peak of top_sine, transistors (%)
      - 23.4
      - 23.3

@@ -1,4 +1,4 @@
-.. Written by post/datasheet_tables.py from /tmp/fresh2/main/build/signoff/modulator/spec, not by hand.
+.. Written by post/datasheet_tables.py from /work/runs/ci_ff82848/modulator/spec, not by hand.
 
 .. list-table::
    :header-rows: 1

@@ -42,13 +42,14 @@ records. The datasheet is `doc/datasheet.rst`.
 ## 1 Results
 
 The tables below hold every row of the sign-off from the CI run of
-23 December 2026 on a fresh clone of commit 08bd5db (`.ci/run`, 3204 s of
-wall time on 8 cores). `signoff run signoff/integrator1.toml` ended in
-SIGNOFF PASS. `signoff run signoff/modulator.toml` ended in SIGNOFF OPEN,
-because the sndr row is not met: the model reads 77.98 to 78.88 dB on the
-worst tone against 80 dB, after three recorded attempts
-(`doc/design_notes.rst`, section 3.1), and the planted fault that moves that
-figure can only be counted once it is met. Both stand in `signoff/pending`.
+23 December 2026 on a fresh clone of commit ff82848 (`.ci/run`, 1834 s of
+wall time on 8 cores). `signoff run signoff/integrator1.toml` and
+`signoff run signoff/modulator.toml` both ended in SIGNOFF PASS, with every
+planted fault caught. The dr row is a stretch row and is not met at ff_hot
+(86.94 dB against 88 dB); it stands in `signoff/pending` with OTA1's noise
+budget, which is missed by a factor of eight at ff_hot. The sndr row was met
+after the first integrator's step error was read from the charge it keeps
+(`doc/design_notes.rst`, sections 1.11 and 3.1).
 The transistor figures come from ngspice. The Source column names the leaves
 that a row's bench simulated on their netlists built from the layout
 (`make merged`, parallel fingers merged and every capacitance kept). The
@@ -61,9 +62,9 @@ noise estimated from .noise. The two tables of rows were written by
 | Row | Limit | Unit | tt | ss_cold | ff_hot | Mismatch, worst | Source |
 |---|---|---|---|---|---|---|---|
 | top_sndr | at least 70 | dB | 83.69 |  |  |  | extracted integ1_sc and ota |
-| sndr | at least 80 | dB | 77.9842 | 78.8751 | 78.1631 |  | model |
-| dr | at least 88 (stretch) | dB | 87.0679 | 87.9181 | 87.3552 |  | model |
-| model_agreement | at most 10 | % | 0.0417 | 0.045 | 0.029 |  | model |
+| sndr | at least 80 | dB | 81.78 | 81.499 | 81.5644 |  | model |
+| dr | at least 88 (stretch) | dB | 88.2161 | 88.123 | 86.9384 |  | model |
+| model_agreement | at most 10 | % | 0.052 | 0.0983 | 0.0581 |  | model |
 | int1_swing | at most 35 | % | 23.3917 | 23.3219 | 25.5584 |  | extracted integ1_sc and ota |
 | top_gain_error | at most 1 | % | 0.0179 | 0.0034 | 0.0074 |  | extracted integ1_sc and ota |
 | power | at most 300 | uW | 161.785 |  |  |  | extracted integ1_sc and ota |
@@ -87,7 +88,7 @@ noise estimated from .noise. The two tables of rows were written by
 | int2_track_ron | at most 19000 | ohm | 5111.37 | 9845.46 | 2280.28 |  | extracted integ1_sc |
 | resonator_g | at least 0.0004 and at most 0.0006 |  | 0.000493354 | 0.000554756 | 0.000435931 |  | extracted integ1_sc and ota |
 | int1_vg_min | at least -0.05 | V | 0.0783509 | 0.114452 | 0.0641328 |  | extracted integ1_sc and ota |
-| int1_settling | at most 0.1 | % | 0.0111473 | 0.0138847 | 0.0223424 |  | extracted integ1_sc and ota |
+| int1_settling | at most 0.1 | % | 0.0348781 | 0.04162 | 0.0357593 |  | extracted integ1_sc and ota |
 | comparator_decision | at least 1 |  | 1.0 | 1.0 | 1.0 |  | schematic |
 | comparator_margin | at least 1 | ns | 6.6393 | 8.242 | 5.6572 |  | schematic |
 | clock_gap | at least 4 | ns | 5.518514 | 6.90662 | 4.720671 |  | schematic |
