@@ -102,10 +102,10 @@ xcmp  sump sumn phc rst dcmp dcmpb vdd 0 comparator
 .csparam period = {tclk}
 .csparam half   = {vdd/2}
 * X1 is read 1 ns before each phase's falling edge passes half the supply.
-* Each edge takes about 40 ps, and
-* in it the switches of the next stage kick X1 by up to 80 uV for a moment that
-* leaves the charge on Ci1 as it was; a read at the crossing itself caught that
-* kick and gave step errors that moved with the time points.
+* Each edge takes about 40 ps, and in it the switches of the next stage kick
+* outp - outn by 80 to 215 uV for a moment that leaves the charge on Ci1 as it
+* was; a read at the crossing itself caught that kick and gave step errors
+* that moved with the time points.
 .csparam lead   = 1e-9
 
 .control

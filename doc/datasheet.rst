@@ -172,7 +172,8 @@ allow were run once outside CI, and every block met its rows there.
 
 The tables below give every row of the sign-off from the CI run of
 23 December 2026 on a fresh clone of commit ff82848 (1834 s of wall time on
-8 cores), in which both configurations ended in SIGNOFF PASS. The tables were written by post/results_table.py from that run's
+8 cores), in which both configurations ended in SIGNOFF PASS. The tables
+were written by post/results_table.py from that run's
 spec/values.csv (make datasheet) and are included here unchanged. The Source
 column names the leaves that a transistor row's bench simulated extracted;
 the other cells of those benches are schematics with estimated wire loads.
@@ -283,8 +284,9 @@ their reasons, and CI prints that list. Neither gates the sign-off.
    * - Item
      - State
    * - dr (stretch)
-     - 88.22 and 88.12 dB at tt and ss_cold, 86.94 dB at ff_hot against
-       88 dB, from the thermal noise of the first integrator
+     - model, CI run of ff82848: 88.22 and 88.12 dB at tt and ss_cold,
+       86.94 dB at ff_hot against 88 dB, from the thermal noise of the first
+       integrator
    * - OTA1 noise budget
      - OTA1's share of the sampled noise is 2.9 to 4.0 times 4kT/Cs1 against
        a budget of 0.5 (section 6). On the schematic at ff_hot, halving Rc

@@ -380,7 +380,8 @@ phases, run by hand on 23 December 2026.
 
 1. int1_settle read X1 at the instant each phase's falling edge passed half
    the supply. The edges take about 40 ps, and in them the switches of the
-   next stage kick outp - outn by up to 80 uV for a moment. At the 41.5-clock
+   next stage kick outp - outn for a moment, by up to 80 uV at the ph1 edges
+   and 215 uV at the ph2 edges of that copy. At the 41.5-clock
    edge X1 moved 26 uV between two time points 8 ps apart, and a read at the
    crossing from the written record differed from the deck's own measure by
    42 uV. On the schematic at tt the six ph1 errors read -0.028, +0.005,
@@ -764,7 +765,9 @@ tt from 162 to about 228 uW. The design keeps 3 uA.
 
 The step error of attempts 1 to 3 was mostly the read of section 1.11. With
 the state steps the model's step errors are a gain error of about 0.03 % at
-every corner, within 0.035 % of each other, and the row is met with 1.5 to
+every corner, except the +0.3 step, which reads 0.025 to 0.037 % below the
+rest (-0.003, +0.010 and +0.003 % at tt, ss_cold and ff_hot; the cause was
+not traced), and the row is met with 1.5 to
 1.8 dB to spare. The thermal noise is unchanged: the model without noise and
 without step error (sndr_worst_tone_quiet_db and sndr_worst_tone_linear_db)
 is printed beside it in each run.
