@@ -1,4 +1,4 @@
-.. Written by post/results_table.py from /work/runs/ci_ff82848/integrator1/spec/values.csv, not by hand.
+.. Written by post/results_table.py from the run of commit ff82848 on 23 December 2026, not by hand.
 
 .. list-table::
    :header-rows: 1

@@ -1,4 +1,4 @@
-.. Written by post/datasheet_tables.py from /work/runs/ci_ff82848/modulator/spec, not by hand.
+.. Written by post/datasheet_tables.py from the run of commit ff82848 on 23 December 2026, not by hand.
 
 .. list-table::
    :header-rows: 1

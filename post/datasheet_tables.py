@@ -82,16 +82,20 @@ def power_table(spec):
 
 
 def main():
-    if len(sys.argv) != 3:
-        sys.exit("usage: datasheet_tables.py RUN_SPEC_FOLDER OUTPUT_FOLDER")
-    spec, out = sys.argv[1:]
+    try:
+        run, arguments = figures.run_arguments(sys.argv[1:])
+    except figures.FigureError as error:
+        sys.exit(f"datasheet_tables: {error}")
+    if len(arguments) != 2:
+        sys.exit("usage: datasheet_tables.py --commit HASH --date YYYY-MM-DD RUN_SPEC_FOLDER OUTPUT_FOLDER")
+    spec, out = arguments
     try:
         tables = {"model": model_table(spec), "power": power_table(spec), "noise": noise_table(spec)}
     except figures.FigureError as error:
         sys.exit(f"datasheet_tables: {error}")
     for name, text in tables.items():
         with open(os.path.join(out, f"table_{name}.rst"), "w") as handle:
-            handle.write(f".. Written by post/datasheet_tables.py from {spec}, not by hand.\n\n")
+            handle.write(f".. Written by post/datasheet_tables.py from the run of {run}, not by hand.\n\n")
             handle.write(text + "\n")
 
 

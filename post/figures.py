@@ -2,6 +2,8 @@
 # figures.py        reader of the figures a bench prints
 # =============================================================================
 
+import argparse
+import datetime
 import math
 import re
 
@@ -48,3 +50,35 @@ def read(text, names, source="bench"):
                               f"{', '.join(words[name])}")
         values[name] = numbers.pop()
     return values
+
+
+# -----------------------------------------------------------------------------
+# Name of a run
+# -----------------------------------------------------------------------------
+
+MONTHS = ("January", "February", "March", "April", "May", "June", "July",
+          "August", "September", "October", "November", "December")
+
+
+def run_name(commit, date):
+    """'commit ff82848 on 23 December 2026' from a commit hash and an ISO date."""
+    if not re.fullmatch(r"[0-9a-f]{7,40}", commit or ""):
+        raise FigureError(f"{commit!r} is not a commit hash")
+    try:
+        day = datetime.date.fromisoformat(date or "")
+    except ValueError:
+        raise FigureError(f"{date!r} is not a date of the form YYYY-MM-DD") from None
+    return f"commit {commit} on {day.day} {MONTHS[day.month - 1]} {day.year}"
+
+
+def run_arguments(arguments):
+    """The run's name from --commit and --date, and the other arguments.
+
+    A generated file names its run by these two, never by the folder that
+    held the run, which is a path of one machine.
+    """
+    parser = argparse.ArgumentParser(add_help=False)
+    parser.add_argument("--commit", required=True)
+    parser.add_argument("--date", required=True)
+    known, rest = parser.parse_known_args(arguments)
+    return run_name(known.commit, known.date), rest

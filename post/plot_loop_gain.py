@@ -8,6 +8,8 @@ import sys
 
 import numpy as np
 
+import figures
+
 GNUPLOT = """set terminal pngcairo size 640,560 font ",10" noenhanced
 set output "{png}"
 set multiplot layout 2,1 title "{title}"
@@ -40,9 +42,13 @@ def read(path):
 
 
 def main():
-    if len(sys.argv) < 4:
-        sys.exit("usage: plot_loop_gain.py OUTPUT.png TITLE RUN_FOLDER...")
-    png, title, folders = sys.argv[1], sys.argv[2], sys.argv[3:]
+    try:
+        run, arguments = figures.run_arguments(sys.argv[1:])
+    except figures.FigureError as error:
+        sys.exit(f"plot_loop_gain: {error}")
+    if len(arguments) < 3:
+        sys.exit("usage: plot_loop_gain.py --commit HASH --date YYYY-MM-DD OUTPUT.png TITLE RUN_FOLDER...")
+    png, title, folders = arguments[0], f"{arguments[1]}\\nrun of {run}", arguments[2:]
     magnitude, phase = [], []
     for folder in folders:
         path = os.path.join(folder, "ota1_loop.txt")

@@ -9,6 +9,7 @@ import tempfile
 
 import numpy as np
 
+import figures
 import top_spectrum
 import waveform
 
@@ -34,9 +35,13 @@ def spectrum_dbfs(bits):
 
 
 def main():
-    if len(sys.argv) != 3:
-        sys.exit("usage: plot_spectrum.py RUN_FOLDER OUTPUT.png")
-    folder, png = sys.argv[1], sys.argv[2]
+    try:
+        run, arguments = figures.run_arguments(sys.argv[1:])
+    except figures.FigureError as error:
+        sys.exit(f"plot_spectrum: {error}")
+    if len(arguments) != 2:
+        sys.exit("usage: plot_spectrum.py --commit HASH --date YYYY-MM-DD RUN_FOLDER OUTPUT.png")
+    folder, png = arguments
     try:
         params = waveform.deck_params(os.path.join(folder, "run.sp"))
         record = waveform.read_wrdata(os.path.join(folder, "top_spectrum.txt"))
@@ -54,7 +59,8 @@ def main():
             data.write(f"{f:.6e} {p:.3f}\n")
     script = GNUPLOT.format(png=png, data=data.name, low=frequency[1], high=params["fs"] / 2,
                             band=params["fs"] / (2 * top_spectrum.OSR),
-                            title=f"top_spectrum, tt, {bits.size} clocks, SNDR {sndr:.1f} dB (first integrator extracted)")
+                            title=f"top_spectrum, tt, {bits.size} clocks, SNDR {sndr:.1f} dB (first integrator extracted)"
+                                  f"\\nrun of {run}")
     subprocess.run(["gnuplot"], input=script, text=True, check=True)
     os.remove(data.name)
     print(f"sndr_db = {sndr:.2f}")

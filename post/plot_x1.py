@@ -7,6 +7,7 @@ import subprocess
 import sys
 import tempfile
 
+import figures
 import top_sine
 import waveform
 
@@ -22,9 +23,13 @@ plot "{wave}" using 1:2 with lines lc rgb "#b0b0b0" title "waveform", \\
 
 
 def main():
-    if len(sys.argv) != 4:
-        sys.exit("usage: plot_x1.py RUN_FOLDER CORNER OUTPUT.png")
-    folder, corner, png = sys.argv[1:]
+    try:
+        run, arguments = figures.run_arguments(sys.argv[1:])
+    except figures.FigureError as error:
+        sys.exit(f"plot_x1: {error}")
+    if len(arguments) != 3:
+        sys.exit("usage: plot_x1.py --commit HASH --date YYYY-MM-DD RUN_FOLDER CORNER OUTPUT.png")
+    folder, corner, png = arguments
     try:
         params = waveform.deck_params(os.path.join(folder, "run.sp"))
         record = waveform.read_wrdata(os.path.join(folder, "top_sine.txt"))
@@ -47,7 +52,7 @@ def main():
         handle.close()
         files.append(handle.name)
     title = (f"top_sine, {corner}, -3 dBFS at fs/384: sampled peak {values['int1_swing_pct']:.1f} %, "
-             f"waveform peak {values['int1_wave_peak_pct']:.1f} % (extracted)")
+             f"waveform peak {values['int1_wave_peak_pct']:.1f} % (extracted)\\nrun of {run}")
     os.makedirs(os.path.dirname(os.path.abspath(png)), exist_ok=True)
     script = GNUPLOT.format(png=png, wave=files[0], state=files[1], title=title)
     subprocess.run(["gnuplot"], input=script, text=True, check=True)

@@ -9,6 +9,8 @@ import re
 import sys
 import tomllib
 
+import figures
+
 CORNERS = ("tt", "ss_cold", "ff_hot")
 
 
@@ -111,12 +113,28 @@ def rst(config, values_csv, spec_folder=None):
     return list_table(HEADER, table(config, values_csv, spec_folder))
 
 
-if __name__ == "__main__":
-    arguments = [argument for argument in sys.argv[1:] if argument != "--rst"]
+def header(run):
+    return f".. Written by post/results_table.py from the run of {run}, not by hand.\n"
+
+
+def main(arguments):
+    rst_wanted = "--rst" in arguments
+    arguments = [argument for argument in arguments if argument != "--rst"]
+    run = None
+    if rst_wanted:
+        try:
+            run, arguments = figures.run_arguments(arguments)
+        except figures.FigureError as error:
+            sys.exit(f"results_table: {error}")
     if len(arguments) != 2 or not os.path.exists(arguments[1]):
-        sys.exit("usage: results_table.py [--rst] CONFIG VALUES_CSV")
-    if "--rst" in sys.argv:
-        print(f".. Written by post/results_table.py from {arguments[1]}, not by hand.\n")
-        print(rst(arguments[0], arguments[1], os.path.dirname(arguments[1])))
+        sys.exit("usage: results_table.py [--rst --commit HASH --date YYYY-MM-DD] CONFIG VALUES_CSV")
+    config, values_csv = arguments
+    if rst_wanted:
+        print(header(run))
+        print(rst(config, values_csv, os.path.dirname(values_csv)))
     else:
-        print(markdown(arguments[0], arguments[1], os.path.dirname(arguments[1])))
+        print(markdown(config, values_csv, os.path.dirname(values_csv)))
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

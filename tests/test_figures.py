@@ -37,3 +37,31 @@ def test_missing_figure_fails(text):
 def test_garbled_value_fails(word):
     with pytest.raises(figures.FigureError):
         figures.read(f"g = {word}\n", ["g"])
+
+
+def test_run_is_named_by_commit_and_date():
+    assert figures.run_name("ff82848", "2026-12-23") == "commit ff82848 on 23 December 2026"
+
+
+@pytest.mark.parametrize("commit", ["", None, "/work/runs/ci_ff82848", "ff828", "FF82848x"])
+def test_run_without_a_commit_fails(commit):
+    with pytest.raises(figures.FigureError, match="not a commit"):
+        figures.run_name(commit, "2026-12-23")
+
+
+@pytest.mark.parametrize("date", ["", None, "23 December 2026", "2026-13-01"])
+def test_run_without_a_date_fails(date):
+    with pytest.raises(figures.FigureError, match="not a date"):
+        figures.run_name("ff82848", date)
+
+
+def test_run_options_leave_the_other_arguments():
+    run, rest = figures.run_arguments(["--rst", "--commit", "ff82848", "a.toml",
+                                       "--date", "2026-12-23", "values.csv"])
+    assert run == "commit ff82848 on 23 December 2026"
+    assert rest == ["--rst", "a.toml", "values.csv"]
+
+
+def test_missing_run_option_fails():
+    with pytest.raises(SystemExit):
+        figures.run_arguments(["--commit", "ff82848", "values.csv"])

@@ -3,6 +3,10 @@
 # =============================================================================
 
 import os
+import subprocess
+import sys
+
+import pytest
 
 import results_table
 
@@ -83,3 +87,33 @@ def test_rst_table_has_a_row_for_each_spec_row():
     assert [line[7:] for line in text.splitlines() if line.startswith("   * - ")] == \
         ["Row", "gain", "gain_mismatch", "delay", "range"]
     assert "     - extracted integ1_sc and ota" in text.splitlines()
+
+
+def run_script(*arguments):
+    return subprocess.run([sys.executable, "post/results_table.py", *arguments], cwd=ROOT,
+                          capture_output=True, text=True)
+
+
+def test_rst_names_its_run_by_commit_and_date():
+    result = run_script("--rst", "--commit", "ff82848", "--date", "2026-12-23",
+                        os.path.join(CASE, "config.toml"), os.path.join(CASE, "values.csv"))
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines()[0] == (".. Written by post/results_table.py from the run of "
+                                             "commit ff82848 on 23 December 2026, not by hand.")
+    assert "values.csv" not in result.stdout
+
+
+@pytest.mark.parametrize("options", [[], ["--commit", "ff82848"], ["--date", "2026-12-23"],
+                                     ["--commit", CASE, "--date", "2026-12-23"]])
+def test_rst_without_its_run_fails(options):
+    result = run_script("--rst", *options, os.path.join(CASE, "config.toml"),
+                        os.path.join(CASE, "values.csv"))
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+def test_missing_values_fail():
+    result = run_script("--rst", "--commit", "ff82848", "--date", "2026-12-23",
+                        os.path.join(CASE, "config.toml"), os.path.join(CASE, "none.csv"))
+    assert result.returncode != 0
+    assert result.stdout == ""
