@@ -2,6 +2,7 @@
 # dsm2_ctrl.sdc        clock, port budgets and derates of dsm2_ctrl
 # =============================================================================
 
+# at_mean_arrival, from signoff's installation (README, section 2.1)
 source /opt/signoff/sdc.tcl
 
 set period 244.14

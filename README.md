@@ -127,44 +127,153 @@ above. The SNDR row itself is judged on the model.
 | tt | 4.934e-4 | 5250.0 Hz | 83.05 dB |
 | ss_cold | 5.548e-4 | 5312.5 Hz | 82.77 dB |
 
-## 2 Use
+## 2 Setup
 
-A fresh machine needs the tools listed in section 3. Then:
+The design machines carry every tool below, at the version that the tool
+itself reported there. A new machine needs the same tools, the SKY130 kit and
+the environment variables of section 2.2. `.ci/run` installs gnuplot, NumPy
+and pytest, and stops with the name of any other tool, library or variable
+that is missing.
 
-| Command | What it does |
-|---|---|
-| `make check` | validates the sign-off configuration and runs the tests of the measurement code |
-| `make layout` | draws ota, integ1_sc and integrator1 with Magic into `build/layout/` |
-| `make merged` | extracts the two leaves and writes their simulated netlists, with parallel fingers merged, into `build/merged/` |
-| `make BENCH-tt`, `-ss_cold`, `-ff_hot`, `-mc` | one bench at one corner, or over 10 mismatch samples (after `make merged`) |
-| `make demo` | runs the whole modulator at tt for 4160 clocks, prints its SNDR and writes `doc/figures/spectrum_tt.png` (about 40 CPU minutes) |
-| `make flow` | runs the controller through the stock OpenROAD flow into `build/flow/` and prints its violations and the slack at the slow and fast corners (about 2 minutes) |
-| `make tones` | worst SNDR of the ideal loop over the tone set, with and without the resonator |
-| `make sweeps` | model SNDR against input level and tone frequency at every corner, into `build/sweeps/` and `doc/figures/sndr_*.png` |
-| `make crossings` | each block's shortest bench at the five crossings of `benches/crossings.toml` |
-| `make layout_figure` | writes `doc/figures/integrator1_layout.png` with KLayout |
-| `make logic` | runs the controller's self-checking bench around the loop model and its reset test in Icarus, logs in `build/logic/` |
-| `make datasheet RUN=...` | writes the datasheet's result tables and plots from a sign-off run folder (default `build/signoff`) |
-| `make signoff` | both sign-off configurations, as CI runs them |
+### 2.1 Tools
 
-## 3 Tools
+The table below gives each tool and what needs it.
 
-The project needs ngspice 45, Magic, Netgen and KLayout (with its Python
-module in `$PYTHON_EXE`), the SKY130 kit in `$PDK_ROOT`, Python 3 with NumPy
-and pytest, gnuplot for the plots, and `signoff`, the sign-off command
-installed on the design machines. The whole-modulator benches run the
-controller in Icarus Verilog through ngspice's d_cosim (its `ivlng` library),
-and the controller's layout needs Yosys, OpenROAD and the OpenROAD flow
-scripts in `$FLOW_HOME`. `signoff run signoff/modulator.toml` judges
-every bench against the specification's limits, which are kept in
-`signoff/modulator.limits.toml`. `signoff run signoff/integrator1.toml` judges
-the drawn first integrator as one cell: DRC in KLayout and Magic, LVS,
-extraction and its slew bench. Only a run whose last line is SIGNOFF PASS is
-signed off. A figure or part not yet met stands in `signoff/pending`, with its
-reason, and CI prints that list.
+| Tool | Version | Needed by |
+|---|---|---|
+| signoff | 1.6c | `make check`, `make merged`, every bench target, `make signoff`, and the SDC of `make flow` |
+| ngspice, with XSPICE and d_cosim's `ivlng` library | 45 | every bench |
+| Icarus Verilog (`iverilog`, `vvp`, `libvvp.so`) | 13.0 | `make logic`, and the controller inside top_spectrum, top_sine and the model bench |
+| Magic | 8.3.629 | `make layout`, extraction in `make merged` and in sign-off |
+| Netgen | 1.5.321 | LVS in sign-off |
+| KLayout, with its Python module in `$PYTHON_EXE` | 0.30.8, module 0.30.12 | DRC in sign-off, `make layout_figure` |
+| Yosys (`read_slang` built in) | 0.69 | `make flow` |
+| OpenROAD | 26Q2 | `make flow` |
+| OpenROAD flow scripts, platform sky130hd | as installed in `$FLOW_HOME` | `make flow` |
+| Python 3 with NumPy and pytest | 3.11.7, NumPy 2.4.6, pytest 9.2.0 | `make check`, every script in `post/` |
+| gnuplot (Debian's gnuplot-nox) | 6.0.2 | the plots of `make demo`, `make datasheet` and `make sweeps` |
+| GNU Make | 4.4.1 | every target |
 
-The controller's benches are compiled and run by Icarus Verilog 13
-(`iverilog -g2012`).
+`signoff` is the sign-off command of the design machines. It is installed in
+`/opt/signoff` with its launcher in `/usr/local/bin`, runs on its own Python
+(`/opt/eda/bin/python3`) and is no public package, so a machine without it
+can run `make tones`, `make logic` and the tests of `post/` but cannot sign
+off. `signoff help` is its manual. The same installation holds the SDC helper
+`/opt/signoff/sdc.tcl`, which gives `at_mean_arrival`, and
+`flow/dsm2_ctrl.sdc` sources it by that path, so `make flow` and the flow
+bench need signoff in `/opt/signoff` as well.
+
+The whole-modulator benches run the controller in Icarus through ngspice's
+d_cosim model (`simulation="ivlng"` in `benches/dsm2_harness.inc`). ngspice
+loads `ivlng.so` and `ivlng.vpi` from its code-model folder,
+`/usr/local/lib/ngspice`, where `libvvp.so` lies beside them. Both are built
+and installed by ngspice's own build with XSPICE, against an Icarus Verilog
+that was built with `--enable-libvvp`. `.ci/run` checks for
+`/usr/local/lib/ngspice/ivlng.so`. The deck compiles `rtl/dsm2_ctrl.sv` with
+`iverilog -g2012` in each run folder.
+
+The kit is sky130A in `$PDK_ROOT/sky130A`: the devices of sky130_fd_pr, the
+cells and Liberty of sky130_fd_sc_hd for the controller's flow, and the set-up
+of Magic, Netgen and KLayout in `libs.tech`.
+
+### 2.2 Environment
+
+The variables below are read by the project or by signoff. The examples are
+the values of the design machines.
+
+| Variable | Example | Read by |
+|---|---|---|
+| `PDK_ROOT` | `/opt/pdk` | the Makefile (kit check, Magic's `sky130A.magicrc`), `flow/config.mk`, `layout/plot_layout.py`, `post/model_bench.py`, signoff |
+| `PDK` | `sky130A` | nothing in the project, since every path names sky130A; it is set on the design machines and may stay |
+| `FLOW_HOME` | `/opt/orfs/flow` | `flow/run.sh`, `.ci/run`, signoff |
+| `PYTHON_EXE` | `/opt/eda/bin/python3` | `make layout_figure`, signoff |
+
+signoff falls back to `/opt/pdk`, `/opt/orfs/flow` and its own Python where
+`PDK_ROOT`, `FLOW_HOME` or `PYTHON_EXE` is unset, but Magic, the flow and the
+layout plot have no such default, so all of them must be set. Every target
+that reads the kit first checks that `$PDK_ROOT/sky130A` exists, and stops at
+once with the cause when it does not. Only `make check`, `tones`, `logic`,
+`datasheet` and `clean` run without the kit.
+
+signoff itself sets `SIGNOFF_DIR`, `SIGNOFF_HEADER`, `SIGNOFF_NETLIST`,
+`SIGNOFF_CORNER`, `SIGNOFF_VDD` and the other `SIGNOFF_*` variables for the
+post scripts and command benches, and `ROOT` for the decks. They are never set
+by hand, except that `make logic` gives `SIGNOFF_DIR=build/logic`. Nothing
+reads `HOME`, and the setup works with an empty one.
+
+The Makefile's own variables can be given on the command line.
+
+| Variable | Default | Use |
+|---|---|---|
+| `PYTHON` | `python3` | Python of the tests and post scripts |
+| `SIGNOFF` | `signoff` | sign-off command |
+| `MAGIC` | `magic` | Magic of `make layout` |
+| `RUN` | `build/signoff` | run folder of `make datasheet` |
+| `RUN_COMMIT` | from `$(RUN)/run.txt`, else `git -C $(RUN) rev-parse --short HEAD` | commit that `make datasheet` names in every file it writes (for example `ff82848`) |
+| `RUN_DATE` | from `$(RUN)/run.txt`, else the date of `$(RUN)/modulator/spec/values.csv` | date of that run, as `YYYY-MM-DD` (for example `2026-12-23`) |
+
+`.ci/run` leaves `build/signoff/run.txt` with the commit and the date of its
+run. A run folder that was copied without it, out of the clone that made it,
+needs `RUN_COMMIT` and `RUN_DATE` given by hand.
+
+A shell on a machine that has the tools is set up as follows.
+
+```
+export PDK_ROOT=/opt/pdk
+export PDK=sky130A
+export FLOW_HOME=/opt/orfs/flow
+export PYTHON_EXE=/opt/eda/bin/python3
+apt-get install -y gnuplot-nox
+python3 -m pip install numpy pytest
+make check
+```
+
+## 3 Use
+
+The table below gives every target, what it writes and how long it takes.
+Short targets were timed on a design machine (8 cores). The long ones are
+taken from `doc/design_notes.rst`, section 2.2, as CPU time, which is also
+the wall time of one ngspice run. Targets marked "committed" rewrite files that
+are kept in the repository, so their changes are reviewed and committed with
+the run they came from.
+
+| Command | What it does and writes | Time |
+|---|---|---|
+| `make check` | validates `signoff/modulator.toml` and runs the tests in `tests/`, writing nothing | 16 s (33 s of CPU) |
+| `make layout` | draws ota, integ1_sc and integrator1 with Magic into `build/layout/` | 5 s |
+| `make merged` | `make layout`, then extracts the two leaves (`build/extracted/`) and writes their simulated netlists, with parallel fingers merged, into `build/merged/` | 8 s |
+| `make BENCH-tt`, `-ss_cold`, `-ff_hot` | one bench of `signoff/modulator.toml` at one corner, into `build/bench/BENCH-CORNER/` (after `make merged`) | under a second (bias_startup, int1_op) to 43 minutes of CPU (top_spectrum) a corner, section 2.2 of the design notes gives each bench; int1_noise took 9 s at tt |
+| `make BENCH` | the same at all three corners, into `build/bench/BENCH/` | three corners of the above |
+| `make BENCH-mc` | the bench at tt with 10 mismatch samples on each row that has samples, into `build/bench/BENCH-mc/` | eleven runs of the bench where it has such rows |
+| `make demo` | top_spectrum, a 4096-clock record of the whole modulator at tt, into `build/demo/`, prints its SNDR, rewrites `doc/figures/spectrum_tt.png` (committed) | 2566 s of CPU in the CI run of 08bd5db, 1459 s in that of ff82848 |
+| `make flow` | the controller through the stock OpenROAD flow into `build/flow/`, prints its violations and the slack at the slow and fast corners | 127 s (157 s of CPU) |
+| `make tones` | prints the ideal loop's worst SNDR over the tone set, with and without the resonator | 13 s |
+| `make sweeps` | the model bench at each corner into `build/sweeps/CORNER/` where none is there, then the model SNDR against level and tone frequency into `build/sweeps/results/`, rewrites `doc/figures/sndr_amplitude.png` and `sndr_frequency.png` (committed) | 1053 to 1081 s of ngspice CPU a corner for the model bench; the sweeps themselves are not timed |
+| `make crossings` | each block's shortest bench at the five crossings of `benches/crossings.toml`, into `build/crossings/BENCH/` | not timed; the same benches took 801 s of CPU at tt in section 2.2, so about 13 minutes a crossing |
+| `make rate` | top_sine for 32 clocks at tt and ss_cold into `build/rate/`, prints the CPU time of each | 76.0 and 69.5 s of CPU, before the leaves were extracted |
+| `make switch_floor` | the switch SFDR bench with resistors for switches into `build/floor/` | 8.0 s of CPU |
+| `make layout_figure` | `make layout` where needed, then rewrites `doc/figures/integrator1_layout.png` with KLayout (committed) | under 1 s after `make layout` |
+| `make logic` | the controller's self-checking bench around the loop model and its reset test in Icarus, logs in `build/logic/` | 1 s |
+| `make datasheet RUN=...` | rewrites `doc/results_modulator.rst`, `doc/results_integrator1.rst`, `doc/table_model.rst`, `doc/table_power.rst`, `doc/table_noise.rst`, `doc/figures/spectrum_tt.png`, `x1_tt.png` and `ota1_loop_gain.png` from a sign-off run folder (committed), each naming the run's commit and date | not timed, since no run folder is kept on the design machines |
+| `make signoff` | `make merged`, then both sign-off configurations one after the other, into `build/signoff/modulator/` and `build/signoff/integrator1/` | CI ran both side by side in 1834 s of wall time (commit ff82848) |
+| `make clean` | removes `build/` | |
+| `bash .ci/run` | what CI runs: installs gnuplot, NumPy and pytest, checks the tools, `make check`, `make merged`, both configurations side by side (logs in `build/ci/`), the pending list, and the wall and CPU time of each configuration and of the whole | as `make signoff` |
+
+The bench names are read from `signoff/modulator.toml` each time make starts,
+so a bench added there has its three kinds of target at once. logic and flow,
+which signoff runs once with no corner, are run by `make logic` and
+`make flow`. A corner target also runs the mismatch samples of the bench's
+rows where it has any, at that corner: ota1_loop's 10 samples and
+switch_sfdr's 3, because `signoff sim --corner X` runs them (only
+`--samples 0` leaves them out). signoff spreads the runs of one target over
+the machine's cores.
+
+`signoff run signoff/modulator.toml` judges every bench against the
+specification's limits, which are kept in `signoff/modulator.limits.toml`.
+`signoff run signoff/integrator1.toml` judges the drawn first integrator as
+one cell: DRC in KLayout and Magic, LVS, extraction and its slew bench. Only
+a run whose last line is SIGNOFF PASS is signed off. A figure or part not yet
+met stands in `signoff/pending`, with its reason, and CI prints that list.
 
 ## 4 Layout of the repository
 
