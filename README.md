@@ -133,7 +133,7 @@ The design machines carry every tool below, at the version that the tool
 itself reported there. A new machine needs the same tools, the SKY130 kit and
 the environment variables of section 2.2. `.ci/run` installs gnuplot, NumPy
 and pytest, and stops with the name of any other tool, library or variable
-that is missing.
+that it needs and does not find.
 
 ### 2.1 Tools
 
