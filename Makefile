@@ -12,7 +12,7 @@ SIGNOFF ?= signoff
 MAGIC   ?= magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all check demo layout layout_figure merged logic signoff rate tones switch_floor crossings flow sweeps datasheet clean $(BENCHES)
+.PHONY: all check demo layout layout_figure merged logic signoff rate tones switch_floor crossings flow sweeps datasheet noise_table clean $(BENCHES)
 
 all: check
 
@@ -106,6 +106,19 @@ crossings:
 	    $(SIGNOFF) sim benches/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 \
 	        --out build/crossings/$$bench; \
 	done
+
+# -----------------------------------------------------------------------------
+# First integrator's ph2 noise by contributor, tt and ff_hot
+# -----------------------------------------------------------------------------
+NOISE_CORNERS := tt ff_hot
+
+noise_table:
+	rm -rf build/noise_table
+	$(SIGNOFF) sim $(CONFIG) int1_noise --corner $(subst $(space),$(comma),$(NOISE_CORNERS)) \
+	    --at table=1 --out build/noise_table
+	$(PYTHON) post/noise_table.py $(foreach c,$(NOISE_CORNERS),build/noise_table/spec/int1_noise/$(c)_table_1.0) \
+	    > build/noise_table/table.md
+	cat build/noise_table/table.md
 
 # -----------------------------------------------------------------------------
 # SNDR of the ideal loop against tone frequency

@@ -5,15 +5,21 @@ int1_noise: first-integrator thermal noise per sample, ph1 and ph2 held
 * =============================================================================
 
 * ngspice has no periodic noise analysis, so each phase is held as a DC state
-* and its noise is integrated over frequency. The result is the variance that
-* the opening switch freezes, which is an estimate: it ignores noise folding
-* from the switching and the part of ph2 left unsettled.
+* and its noise is integrated over frequency from 100 kHz, which leaves out the
+* OTA's flicker noise near the band. Every figure here is an estimate from
+* .noise of held phases: it ignores noise folding and the part of ph2 left
+* unsettled.
 *
 * ph1 gives the noise across Cs1 at the end of tracking. ph2 gives the charge
-* noise on Ci1, read as X1, which holds the OTA's noise and the ph2 kT/C of
-* Cs1 through the DAC and top-plate switches. Integration runs from 100 kHz,
-* which leaves out the OTA's flicker noise near the band and under 0.5 % of
-* the thermal noise.
+* on Ci1, read as X1 and referred to the input through the measured a1. Of the
+* OTA's noise vn, only Cs1 vn stays on Ci1 each clock. The part on Cp (the
+* pair's gate and the virtual-ground wiring) leaves Cp (vn[n] - vn[n-1]), a
+* first difference, so it is given apart and is not in noise_in_uv.
+*
+* The switches' and references' share of ph2 is found on a second copy of
+* integ1_sc with a noiseless ideal OTA. Referred to its bottom-plate source,
+* its noise is the series voltage noise of the Cs1 branch, which is then
+* shaped by the real loop's response from the same source.
 *
 * The DC state is that of ota1_loop: the OTA held in ph2, the floating nodes
 * set through 1 TH inductors, which are noiseless and open at every analysis
@@ -23,6 +29,7 @@ int1_noise: first-integrator thermal noise per sample, ph1 and ph2 held
 .param rboot  = 300
 .param flow   = 100k
 .param fhigh  = 100g
+.param table  = 0
 
 * -----------------------------------------------------------------------------
 * Supply, references and OTA phases
@@ -30,9 +37,9 @@ int1_noise: first-integrator thermal noise per sample, ph1 and ph2 held
 vdd   vdd    0      {vdd}
 vcm   vcm_s  0      0.9
 rcm   vcm_s  vcm    20
-vrp   vrp_s  0      1.4
+vrp   vrp_s  0      1.4 ac 0
 rrp   vrp_s  vrefp  20
-vrn   vrn_s  0      0.4
+vrn   vrn_s  0      0.4 ac 0
 rrn   vrn_s  vrefn  20
 ven   en     0      {vdd}
 vhi   hi     0      {vdd}
@@ -66,7 +73,9 @@ vs2db s2db   0      {vdd}
 * -----------------------------------------------------------------------------
 xbias  en ib1 ib2 vcmi vdd 0 bias_gen
 xref2  ib2 ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 nf=6 ad=3.48 as=3.48 pd=24.58 ps=24.58   $ OTA2 reference diode
-xota   vgp vgn outp outn vcm ib1 lo hi hi lo vdd 0 ota
+xota   inp inn outp outn vcm ib1 lo hi hi lo vdd 0 ota
+vtp    inp    vgp    dc 0 ac 0
+vtn    inn    vgn    dc 0 ac 0
 xsc    bpp bpn vgp vgn outp outn vcm vcm vcmi vrefp vrefn hi lo
 +      s1 s1d s1db s2 s2d s2db lo vdd 0 integ1_sc
 
@@ -75,6 +84,25 @@ xsc    bpp bpn vgp vgn outp outn vcm vcm vcmi vrefp vrefn hi lo
 * -----------------------------------------------------------------------------
 xsc2   outp outn vcmi vcmi vcm vcm vcmi lo lo hi hi hi lo lo vdd 0 integ2_sc
 xadd   vcm vcm outp outn vcm vcm sump sumn vcm lo hi hi lo hi lo vdd 0 adder
+
+* -----------------------------------------------------------------------------
+* Second integ1_sc with an ideal OTA, for the switch noise of ph2
+* -----------------------------------------------------------------------------
+* Own references, so its switch noise stays out of the first copy
+rrpb   vrp_b  vrefpb  20
+vrpb   vrp_b  0      1.4 ac 0
+rrnb   vrn_b  vrefnb  20
+vrnb   vrn_b  0      0.4
+bvcmb  vcmib  0      v = v(vcmi)
+vocb   ocmb   0      0.9
+eopb   outpb  ocmb   vgpb   vgnb   5e4
+eonb   outnb  ocmb   vgnb   vgpb   5e4
+rbpb   vinp   bppb   1e12  noisy=0
+rbnb   vinn   bpnb   1e12  noisy=0
+lgpb   vcmib  vgpb   1e12
+lgnb   vcmib  vgnb   1e12
+xscb   bppb bpnb vgpb vgnb outpb outnb ocmb ocmb vcmib vrefpb vrefnb hi lo
++      s1 s1d s1db s2 s2d s2db lo vdd 0 integ1_sc
 
 * -----------------------------------------------------------------------------
 * DC servos, as in ota1_loop
@@ -106,6 +134,8 @@ ecs1   ncs1   0      bpp    xsc.tpp  1
 ecs2   ncs    ncs1   xsc.tpn  bpn    1
 eci1   nci1   0      outp   vgn      1
 eci2   nci    nci1   vgp    outn     1
+ecib1  ncib1  0      outpb  vgnb     1
+ecib2  ncib   ncib1  vgpb   outnb    1
 
 * -----------------------------------------------------------------------------
 * Poly resistor check, res_high_po on 1 pF, and the temperature
@@ -120,6 +150,7 @@ btemp  ntemp  0      v = temper
 .csparam flo   = {flow}
 .csparam fhi   = {fhigh}
 .csparam vsup  = {vdd}
+.csparam tab   = {table}
 
 .control
 op
@@ -143,24 +174,81 @@ alter vs1db dc = $&vsup
 alter vs2 dc = $&vsup
 alter vs2d dc = $&vsup
 alter vs2db dc = 0
-noise v(nci) vip dec 20 $&flo $&fhi
+if $&tab > 0
+  noise v(nci) vip dec 20 $&flo $&fhi 1
+  set filetype = ascii
+  setplot noise3
+  write int1_noise_ph2_density.raw
+  setplot noise4
+  write int1_noise_ph2_total.raw
+else
+  noise v(nci) vip dec 20 $&flo $&fhi
+end
+
+* switch noise of the ideal-OTA copy, as a series voltage in the Cs1 branch
+noise v(ncib) vrpb dec 20 $&flo $&fhi
 
 * poly resistor
 noise v(rpoly) vip dec 20 1k 1t
 
-* figures, RMS per sample, differential
+* a1 and Cp/Cs1 at 1 kHz: differential drive at the bottom plates, then at
+* test sources in series with the OTA inputs
+alter @vrp[acmag] = 0.5
+alter @vrn[acmag] = 0.5
+alter @vrn[acphase] = 180
+ac lin 1 1k 1k
+let a1_now = mag(v(nci))
+set a1_kept = "$&a1_now"
+alter @vrp[acmag] = 0
+alter @vrn[acmag] = 0
+alter @vtp[acmag] = 0.5
+alter @vtn[acmag] = 0.5
+alter @vtn[acphase] = 180
+ac lin 1 1k 1k
+let cp_now = mag(v(nci))/$a1_kept - 1
+set cp_kept = "$&cp_now"
+
+* loop response from the bottom plates over the noise band
+alter @vtp[acmag] = 0
+alter @vtn[acmag] = 0
+alter @vrp[acmag] = 0.5
+alter @vrn[acmag] = 0.5
+ac dec 20 $&flo $&fhi
+
+* ph2 switch noise through the loop, trapezoids over the shared grid
+let a1m = $a1_kept
+let cp_ratio = $cp_kept
+let gain2 = (mag(v(nci))/a1m)^2
+let psd = noise5.inoise_spectrum^2*gain2
+let freq = real(frequency)
+let last = length(freq) - 1
+let lower = psd[0,last-1]
+let upper = psd[1,last]
+let step = freq[1,last] - freq[0,last-1]
+let slices = 0.5*(lower + upper)*step
+let ktc_var = mean(slices)*length(slices)
+
+* figures, RMS per sample, differential, referred to the input
 let kt = 1.380649e-23*op1.tkelvin
 let ph1_uv = 1e6*noise2.onoise_total
 let x1_uv = 1e6*noise4.onoise_total
-let ph2_uv = x1_uv/a1c
-let total_uv = sqrt(ph1_uv^2 + ph2_uv^2)
-let ota_share = (ph2_uv^2 - ph1_uv^2)/(2*ph1_uv^2)
-let poly_ratio = noise6.onoise_total^2/(kt/1e-12)
+let ph2_uv = x1_uv/a1m
+let ktc_uv = 1e6*sqrt(ktc_var)
+let ota_x1_uv = sqrt(max(0, ph2_uv^2 - ktc_uv^2))
+let ota_uv = ota_x1_uv/(1 + cp_ratio)
+let ota_cp_uv = ota_uv*cp_ratio
+let total_uv = sqrt(ph1_uv^2 + ktc_uv^2 + ota_uv^2)
+let ota_share = ota_uv^2/(2*ph1_uv^2)
+let poly_ratio = noise8.onoise_total^2/(kt/1e-12)
+echo "a1_measured = $&a1m"
 echo "noise_ph1_uv = $&ph1_uv"
 echo "noise_ph2_x1_uv = $&x1_uv"
-echo "noise_ph2_uv = $&ph2_uv"
+echo "noise_ph2_ktc_uv = $&ktc_uv"
+echo "noise_ota_uv = $&ota_uv"
+echo "noise_ota_cp_uv = $&ota_cp_uv"
+echo "cp_over_cs1 = $&cp_ratio"
 echo "noise_in_uv = $&total_uv"
-echo "ota_share_of_4ktc = $&ota_share"
+echo "ota1_noise_share = $&ota_share"
 echo "poly_ktc_ratio = $&poly_ratio"
 rusage time
 .endc
