@@ -23,7 +23,7 @@ ifeq ($(strip $(BENCHES)),)
 $(error no bench names could be read from $(CONFIG) with $(PYTHON))
 endif
 
-.PHONY: all check demo kit layout layout_figure merged logic signoff rate tones switch_floor crossings flow sweeps datasheet noise_table clean $(BENCHES) $(ONCE_BENCHES)
+.PHONY: all check demo kit layout layout_figure merged logic signoff rate tones switch_floor crossings flow sweeps datasheet noise_table noise_check clean $(BENCHES) $(ONCE_BENCHES)
 
 all: check
 
@@ -142,6 +142,19 @@ noise_table:
 	$(PYTHON) post/noise_table.py $(foreach c,$(NOISE_CORNERS),build/noise_table/spec/int1_noise/$(c)_table_1.0) \
 	    > build/noise_table/table.md
 	cat build/noise_table/table.md
+
+# -----------------------------------------------------------------------------
+# Clocked check of the noise estimate's Cs1 term, tt
+# -----------------------------------------------------------------------------
+# 4112 clocks of integrator1 with a noise step every 4 ns, near two CPU hours.
+# The source's size and step in the int1_noise run must match the deck's.
+noise_check: kit merged
+	rm -rf build/noise_check
+	$(SIGNOFF) sim benches/checks.toml int1_noise --corner tt --at ref_sigma=6m --at ref_hold=4n \
+	    --out build/noise_check/estimate
+	$(SIGNOFF) sim benches/checks.toml int1_noise_tran --corner tt --out build/noise_check/tran
+	cd post && $(PYTHON) noise_check.py ../build/noise_check/estimate/spec/int1_noise/tt_*/run.log \
+	    ../build/noise_check/tran/spec/int1_noise_tran/tt | tee ../build/noise_check/check.txt
 
 # -----------------------------------------------------------------------------
 # SNDR of the ideal loop against tone frequency

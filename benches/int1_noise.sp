@@ -30,6 +30,8 @@ int1_noise: first-integrator thermal noise per sample, ph1 and ph2 held
 .param flow   = 100k
 .param fhigh  = 100g
 .param table  = 0
+.param ref_sigma = 0
+.param ref_hold  = 2n
 
 * -----------------------------------------------------------------------------
 * Supply, references and OTA phases
@@ -151,6 +153,8 @@ btemp  ntemp  0      v = temper
 .csparam fhi   = {fhigh}
 .csparam vsup  = {vdd}
 .csparam tab   = {table}
+.csparam rsig  = {ref_sigma}
+.csparam rhold = {ref_hold}
 
 .control
 op
@@ -250,6 +254,33 @@ echo "cp_over_cs1 = $&cp_ratio"
 echo "noise_in_uv = $&total_uv"
 echo "ota1_noise_share = $&ota_share"
 echo "poly_ktc_ratio = $&poly_ratio"
+
+* Cs1 term of a seeded source held for ref_hold in series with the p input,
+* for the clocked check int1_noise_tran, against the direct read across Cs1
+if $&rsig > 0
+  alter @vrp[acmag] = 0
+  alter @vrn[acmag] = 0
+  alter @vtp[acmag] = 1
+  alter @vtn[acmag] = 0
+  ac dec 50 $&flo $&fhi
+  let rfreq = real(frequency)
+  let rlast = length(rfreq) - 1
+  let rarg = pi*rfreq*$&rhold
+  let rpsd = 2*$&rsig^2*$&rhold*(sin(rarg)/rarg)^2
+  let rx1 = rpsd*mag(v(nci))^2
+  let rcs = rpsd*mag(v(ncs))^2
+  let rstep = rfreq[1,rlast] - rfreq[0,rlast-1]
+  let rx1_var = mean(0.5*(rx1[0,rlast-1] + rx1[1,rlast])*rstep)*rlast
+  let rcs_var = mean(0.5*(rcs[0,rlast-1] + rcs[1,rlast])*rstep)*rlast
+  let ref_estimate_uv = 1e6*sqrt(rx1_var)/($a1_kept*(1 + $cp_kept))
+  let ref_direct_uv = 1e6*sqrt(rcs_var)
+  let ref_sigma_uv = 1e6*$&rsig
+  let ref_hold_ns = 1e9*$&rhold
+  echo "ref_sigma_uv = $&ref_sigma_uv"
+  echo "ref_hold_ns = $&ref_hold_ns"
+  echo "ref_estimate_uv = $&ref_estimate_uv"
+  echo "ref_direct_uv = $&ref_direct_uv"
+end
 rusage time
 .endc
 

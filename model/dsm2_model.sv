@@ -35,8 +35,12 @@ module dsm2_model #(
     parameter real X1_MAX   = 10.0,
     parameter real X2_MAX   = 10.0,
 
-    // input-referred thermal noise, RMS per sample
+    // input-referred thermal noise, RMS per sample: kT/C of both phases, and
+    // OTA1's input noise vn, which leaves Cs1 vn[n] on Ci1 through Cs1 and
+    // Cp (vn[n] - vn[n-1]) through the virtual ground's own capacitance Cp
     parameter real NOISE    = 0.0,
+    parameter real NOISE_OTA = 0.0,
+    parameter real CP_RATIO = 0.0,
     parameter int  SEED     = 1
 ) (
     input  logic clk,
@@ -57,6 +61,8 @@ module dsm2_model #(
     real pole2;
     real y;
     real e;
+    real vn;
+    real vn_last;
     real d;
     real x1_next;
     real x2_next;
@@ -92,6 +98,7 @@ module dsm2_model #(
         x1 = 0.0;
         x2 = 0.0;
         v  = 1'b0;
+        vn_last = 0.0;
     end
 
     // -------------------------------------------------------------------------
@@ -107,6 +114,9 @@ module dsm2_model #(
             v  = 1'b0;
         end else begin
             e = NOISE == 0.0 ? 0.0 : NOISE * $dist_normal(seed, 0, 1000000) / 1.0e6;
+            vn = NOISE_OTA == 0.0 ? 0.0 : NOISE_OTA * $dist_normal(seed, 0, 1000000) / 1.0e6;
+            e = e + vn + CP_RATIO * (vn - vn_last);
+            vn_last = vn;
             y = u + C1 * x1 + C2 * x2;
             v = replay === 1'b1 ? v_recorded : y >= 0.0;
             d = u + e - (v ? 1.0 : -1.0);

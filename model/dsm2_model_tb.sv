@@ -21,6 +21,8 @@ module dsm2_model_tb #(
     parameter real X1_MAX   = 10.0,
     parameter real X2_MAX   = 10.0,
     parameter real NOISE    = 0.0,
+    parameter real NOISE_OTA = 0.0,
+    parameter real CP_RATIO = 0.0,
     parameter int  SEED     = 1
 );
 
@@ -55,6 +57,8 @@ module dsm2_model_tb #(
         .X1_MAX   (X1_MAX),
         .X2_MAX   (X2_MAX),
         .NOISE    (NOISE),
+        .NOISE_OTA (NOISE_OTA),
+        .CP_RATIO (CP_RATIO),
         .SEED     (SEED)
     ) loop (
         .clk        (clk),

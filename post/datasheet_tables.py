@@ -26,9 +26,11 @@ MODEL_ROWS = (
 
 NOISE_ROWS = (
     ("ph1, across Cs1 (uV RMS)", "noise_ph1_uv", "{:.1f}"),
-    ("ph2, X1 referred to the input (uV RMS)", "noise_ph2_uv", "{:.1f}"),
+    ("ph2, switches' kT/C at the input (uV RMS)", "noise_ph2_ktc_uv", "{:.1f}"),
+    ("ph2, OTA through Cs1 at the input (uV RMS)", "noise_ota_uv", "{:.1f}"),
+    ("ph2, OTA through Cp, first difference (uV RMS)", "noise_ota_cp_uv", "{:.1f}"),
     ("Both phases, at the input (uV RMS)", "noise_in_uv", "{:.1f}"),
-    ("OTA share, of 4kT/Cs1 (budget 0.5)", "ota_share_of_4ktc", "{:.2f}"),
+    ("OTA share of 4kT/Cs1, estimate (limit 1.0)", "ota1_noise_share", "{:.2f}"),
 )
 
 def log_path(spec, bench, corner, name):

@@ -54,7 +54,8 @@ BLOCKS = {
     "ota2_loop": ["dc_gain_db"],
     "int1_resonator": ["resonator_g"],
     "int1_settle": [f"state_error_{label}_pct" for label in STEP_LABELS],
-    "int1_noise": ["noise_in_uv", "noise_ph1_uv", "noise_ph2_uv", "poly_ktc_ratio"],
+    "int1_noise": ["noise_in_uv", "noise_ph1_uv", "noise_ph2_ktc_uv", "noise_ota_uv", "noise_ota_cp_uv",
+                   "cp_over_cs1", "poly_ktc_ratio"],
     "dsm2_dc": ["rst_release_clocks"],
 }
 
@@ -137,6 +138,7 @@ def run_blocks(work, header, netlist):
 
 def parameters(blocks, vdd, full_scale=1.0):
     settle = blocks["int1_settle"]
+    noise = blocks["int1_noise"]
     swing = 2 * (min(vdd - OUTPUT_CM, OUTPUT_CM) - SWING_HEADROOM) / full_scale
     return model_sim.Parameters(
         a1=A1, a2=A2, c1=C1, c2=C2,
@@ -145,7 +147,9 @@ def parameters(blocks, vdd, full_scale=1.0):
         gain2_db=blocks["ota2_loop"]["dc_gain_db"],
         errors=tuple(settle[f"state_error_{label}_pct"] for label in STEP_LABELS),
         x1_max=swing, x2_max=swing,
-        noise=blocks["int1_noise"]["noise_in_uv"] * 1e-6 / full_scale)
+        noise=np.hypot(noise["noise_ph1_uv"], noise["noise_ph2_ktc_uv"]) * 1e-6 / full_scale,
+        noise_ota=noise["noise_ota_uv"] * 1e-6 / full_scale,
+        cp_ratio=noise["cp_over_cs1"])
 
 
 # -----------------------------------------------------------------------------
@@ -273,7 +277,8 @@ def main():
 
         model_folder = os.path.join(work, "model")
         noisy = model_sim.build(corner, model_folder, "dsm2_model")
-        quiet = model_sim.build(model_sim.Parameters(**{**corner.__dict__, "noise": 0.0}),
+        quiet = model_sim.build(model_sim.Parameters(**{**corner.__dict__, "noise": 0.0,
+                                                           "noise_ota": 0.0}),
                                 model_folder, "dsm2_model_quiet")
         linear = model_sim.build(model_sim.Parameters(**{**corner.__dict__, "errors": (0.0,) * 6}),
                                  model_folder, "dsm2_model_linear")
@@ -302,7 +307,9 @@ def main():
     # parameters taken from the blocks
     for name, value in (("model_g", corner.g), ("model_gain1_db", corner.gain1_db),
                         ("model_gain2_db", corner.gain2_db), ("model_swing", corner.x1_max),
-                        ("model_noise_estimate_uv", 1e6 * corner.noise)):
+                        ("model_noise_ktc_uv", 1e6 * corner.noise),
+                        ("model_noise_ota_uv", 1e6 * corner.noise_ota),
+                        ("model_cp_ratio", corner.cp_ratio)):
         print(f"{name} = {value:.6g}")
     for label, error in zip(STEP_LABELS, corner.errors):
         print(f"model_step_error_{label}_pct = {error:.6g}")

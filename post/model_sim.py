@@ -39,12 +39,15 @@ class Parameters:
     x1_max: float = 10.0
     x2_max: float = 10.0
     noise: float = 0.0
+    noise_ota: float = 0.0
+    cp_ratio: float = 0.0
     seed: int = 1
 
     def defines(self):
         values = {"A1": self.a1, "A2": self.a2, "G": self.g, "C1": self.c1, "C2": self.c2,
                   "GAIN1_DB": self.gain1_db, "GAIN2_DB": self.gain2_db,
-                  "X1_MAX": self.x1_max, "X2_MAX": self.x2_max, "NOISE": self.noise}
+                  "X1_MAX": self.x1_max, "X2_MAX": self.x2_max, "NOISE": self.noise,
+                  "NOISE_OTA": self.noise_ota, "CP_RATIO": self.cp_ratio}
         if len(self.errors) != len(STEPS):
             raise ModelError(f"{len(self.errors)} step errors for {len(STEPS)} steps")
         for index, error in enumerate(self.errors):

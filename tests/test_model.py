@@ -115,6 +115,25 @@ def test_noise_repeats_with_its_seed_and_has_its_size(folder):
     assert np.std(noise) == pytest.approx(1e-3, rel=0.1)
 
 
+def test_ota_noise_through_cp_is_a_first_difference(folder):
+    count = 8192
+    u = np.zeros(count)
+    decisions = np.where(np.arange(count) % 2, 1.0, -1.0)
+    program = model_sim.build(ideal(noise_ota=1e-3, cp_ratio=0.3, seed=3), folder, "cp")
+    record = model_sim.run(program, folder, "cp", count=count, settle=0, stimulus=u,
+                           decisions=decisions, trace=True)
+    noise = (np.diff(record.x1) - loop.A1 * -decisions[:-1]) / loop.A1
+
+    # each step holds (1 + r) vn[n] - r vn[n-1]
+    assert np.std(noise) == pytest.approx(1e-3 * np.hypot(1.3, 0.3), rel=0.03)
+    lag = np.corrcoef(noise[1:], noise[:-1])[0, 1]
+    assert lag == pytest.approx(-0.3 * 1.3 / (1.3**2 + 0.3**2), abs=0.04)
+
+    # sums over 64 clocks keep only the vn part
+    sums = noise[:8128].reshape(-1, 64).sum(axis=1)
+    assert np.std(sums) == pytest.approx(8e-3, rel=0.15)
+
+
 # -----------------------------------------------------------------------------
 # Failures are errors, never figures
 # -----------------------------------------------------------------------------

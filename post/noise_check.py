@@ -1,0 +1,140 @@
+# =============================================================================
+# noise_check.py        clocked noise record against the int1_noise estimate
+# =============================================================================
+
+import argparse
+import math
+import os
+import re
+import sys
+
+import numpy as np
+
+import waveform
+
+FS = 4.096e6
+OSR = 128
+RECORD = "int1_noise_tran.txt"
+
+
+class CheckError(ValueError):
+    pass
+
+
+def figures_of(log):
+    """Every 'name = number' line of a run log."""
+    if not os.path.isfile(log):
+        raise CheckError(f"{log}: no such log")
+    found = {}
+    with open(log) as handle:
+        for line in handle:
+            match = re.match(r"^(\w+) = ([-+0-9.eE]+)\s*$", line)
+            if match:
+                found[match.group(1)] = float(match.group(2))
+    return found
+
+
+def need(found, name, log):
+    if name not in found:
+        raise CheckError(f"{log}: no figure {name}")
+    return found[name]
+
+
+# -----------------------------------------------------------------------------
+# Samples between ph2 and ph1
+# -----------------------------------------------------------------------------
+
+def held_samples(folder, vdd, skip=2):
+    """Voltage across Cs1 in each gap after ph2, with the mean of each parity
+    removed, because V alternates and each parity holds its own value."""
+    record = waveform.read_wrdata(os.path.join(folder, RECORD))
+    time = waveform.column(record, "time")
+    ph1 = waveform.column(record, "ph1")
+    ph2 = waveform.column(record, "ph2")
+    falls = waveform.crossings(time, ph2, vdd / 2, falling=True)
+    rises = waveform.crossings(time, ph1, vdd / 2)
+    instants = []
+    for fall in falls:
+        later = rises[rises > fall]
+        if later.size:
+            instants.append(0.5 * (fall + later[0]))
+    instants = np.array(instants[skip:])
+    if instants.size < 16:
+        raise CheckError(f"{folder}: {instants.size} clocks in the record")
+    period = np.diff(instants)
+    if np.any(np.abs(period * FS - 1) > 0.02):
+        raise CheckError(f"{folder}: a clock is missing or doubled in the record")
+
+    held = waveform.sample(time, waveform.column(record, "cs1"), instants)
+    for parity in (0, 1):
+        held[parity::2] -= held[parity::2].mean()
+    source = waveform.column(record, "vnoise")
+    return held, float(np.std(source))
+
+
+def in_band_power(sequence):
+    """Power of a per-clock sequence below FS / (2 OSR), Hann window."""
+    window = np.hanning(sequence.size)
+    spectrum = np.abs(np.fft.rfft(sequence * window)) ** 2 * 2 / np.sum(window ** 2) / sequence.size
+    edge = int(sequence.size / (2 * OSR))
+    return float(np.sum(spectrum[1:edge + 1]))
+
+
+# -----------------------------------------------------------------------------
+# Comparison
+# -----------------------------------------------------------------------------
+
+def check(estimate_log, tran_folders, vdd):
+    estimate = figures_of(estimate_log)
+    sigma = need(estimate, "ref_sigma_uv", estimate_log)
+    hold = need(estimate, "ref_hold_ns", estimate_log)
+    predicted = need(estimate, "ref_estimate_uv", estimate_log)
+    direct = need(estimate, "ref_direct_uv", estimate_log)
+
+    parts, sources = [], []
+    for folder in tran_folders:
+        log = os.path.join(folder, "run.log")
+        run = figures_of(log)
+        if not math.isclose(need(run, "sigma_uv", log), sigma, rel_tol=1e-6) or \
+           not math.isclose(need(run, "tnoise_ns", log), hold, rel_tol=1e-6):
+            raise CheckError(f"{folder}: its source is not the one of {estimate_log}")
+        held, source = held_samples(folder, vdd)
+        parts.append(held)
+        sources.append(source)
+    held = np.concatenate(parts)
+
+    variance = float(np.mean(held ** 2)) * held.size / (held.size - 2 * len(parts))
+    measured = 1e6 * math.sqrt(variance)
+    in_band = 1e6 * math.sqrt(np.mean([in_band_power(part) for part in parts]))
+    in_band_predicted = predicted / math.sqrt(OSR)
+    return {
+        "clocks": held.size,
+        "source_rms_uv": 1e6 * float(np.mean(sources)),
+        "cs1_tran_uv": measured,
+        "cs1_estimate_uv": predicted,
+        "cs1_direct_uv": direct,
+        "tran_over_estimate_db": 20 * math.log10(measured / predicted),
+        "tran_over_direct_db": 20 * math.log10(measured / direct),
+        "variance_spread_db": 10 * math.log10(1 + math.sqrt(2 / held.size)),
+        "in_band_tran_uv": in_band,
+        "in_band_estimate_uv": in_band_predicted,
+        "in_band_over_estimate_db": 20 * math.log10(in_band / in_band_predicted),
+    }
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--vdd", type=float, default=1.8)
+    parser.add_argument("estimate_log")
+    parser.add_argument("tran_folders", nargs="+")
+    arguments = parser.parse_args()
+    try:
+        values = check(arguments.estimate_log, arguments.tran_folders, arguments.vdd)
+    except (CheckError, waveform.RecordError) as error:
+        sys.exit(f"noise_check: {error}")
+    for name, value in values.items():
+        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+if __name__ == "__main__":
+    main()
