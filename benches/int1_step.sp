@@ -1,32 +1,53 @@
 int1_step: drawn first integrator, slew on the largest DAC step
 
 * =============================================================================
-* int1_step.sp        slew of the extracted integrator1, ports only
+* int1_step.sp        slew of the extracted integrator1
 * =============================================================================
 
-* The stimulus of ota1_slew, read at the ports alone, because the cell is
-* extracted flat and its inner nets carry other names. Each output's slew is
-* taken from 20 % to 80 % of the transfer from its kick extremum to the end
-* of ph2, and the worse of both outputs and both steps is printed only when
-* both steps land within 1 % of a1 (U - V).
+* The stimulus and the slew of ota1_slew, read at the ports and at the input
+* pair alone, because the cell is extracted flat and its inner nets carry
+* other names. The slew is the rate of X1, halved, over the interval in which
+* the off side of the pair carries under 10 % of the tail, the worse of both
+* steps, and is printed only when both steps land within 1 % of a1 (U - V).
+* post/pair_bench.py finds the pair and the reference diode in the netlist.
 
 .include $ROOT/benches/int1_drive.inc
+.include pair.inc
+
+.param ib1_scale = 1
 
 .options method=gear reltol=1e-4
-.tran 0.1n {44.2*tclk} 0 0.5n
 
 .csparam period = {tclk}
 .csparam half   = {vdd/2}
 .csparam ubig   = {ub}
+.csparam scale  = {ib1_scale}
+.csparam tstop  = {44.2*tclk}
 
 .control
+* OTA1's reference current set by ib1_scale
+op
+let iref = $reference
+let cut  = (1 - scale)*iref
+alter icut = $&cut
+let iref_ua = 1e6*iref*scale
+echo "ib1_ref_ua = $&iref_ua"
+
 save v(x1p) v(x1n) v(ph1) v(ph2) v(ph2d)
-run
-let x1    = v(x1p) - v(x1n)
-let a1    = 4/28
-let step  = -(ubig + 1)
-let error = 0
-let slew  = 1e6
+tran 0.1n $&tstop 0 0.5n
+let x1 = v(x1p) - v(x1n)
+let ip = $pair_p
+let in = $pair_n
+define vmin(a,b) (a+b-abs(a-b))/2
+let ioff = vmin(ip, in)
+
+let a1       = 4/28
+let step     = -(ubig + 1)
+let error    = 0
+let slew     = 1e6
+let offpct   = 0
+let interval = 1e6
+let steered  = 2
 
 * clock 42 steps by +1.707, clock 43 by -1.707
 foreach clock 42 43
@@ -42,38 +63,45 @@ foreach clock 42 43
     let error = deviation
   end
 
-  foreach side p n
-    meas tran s0 find v(x1$side) at=$&tsample
-    meas tran sf find v(x1$side) at=$&tend
-    meas tran shi max v(x1$side) from=$&tkick to=$&tend
-    meas tran slo min v(x1$side) from=$&tkick to=$&tend
-    if sf < s0
-      let sx = shi
-      let level = sx - 1e-4
-      meas tran tx when v(x1$side)=$&level rise=1 from=$&tkick
-      let s20 = sx + 0.2*(sf - sx)
-      let s80 = sx + 0.8*(sf - sx)
-      meas tran t20 when v(x1$side)=$&s20 fall=1 from=$&tx
-      meas tran t80 when v(x1$side)=$&s80 fall=1 from=$&tx
-    else
-      let sx = slo
-      let level = sx + 1e-4
-      meas tran tx when v(x1$side)=$&level fall=1 from=$&tkick
-      let s20 = sx + 0.2*(sf - sx)
-      let s80 = sx + 0.8*(sf - sx)
-      meas tran t20 when v(x1$side)=$&s20 rise=1 from=$&tx
-      meas tran t80 when v(x1$side)=$&s80 rise=1 from=$&tx
-    end
-    let rate = 0.6*abs(sf - sx)/(t80 - t20)/1e6
+  * steered interval, the off side under 10 % of the tail before the step
+  let tquiet = tkick - 2n
+  meas tran ipq find ip at=$&tquiet
+  meas tran inq find in at=$&tquiet
+  let tail  = ipq + inq
+  let limit = 0.1*tail
+  meas tran offlow min ioff from=$&tkick to=$&tend
+  if offlow < limit
+    * the last interval, because the kick can steer the pair briefly before it
+    meas tran t1 when ioff=$&limit fall=last from=$&tkick to=$&tend
+    meas tran t2 when ioff=$&limit rise=1 from=$&t1
+    meas tran offhigh max ioff from=$&t1 to=$&t2
+    meas tran xa find x1 at=$&t1
+    meas tran xb find x1 at=$&t2
+    let rate = abs(xb - xa)/2/(t2 - t1)/1e6
     if rate < slew
       let slew = rate
+    end
+    if 100*offhigh/tail > offpct
+      let offpct = 100*offhigh/tail
+    end
+    if 1e9*(t2 - t1) < interval
+      let interval = 1e9*(t2 - t1)
+    end
+  else
+    let steered = steered - 1
+    if 100*offlow/tail > offpct
+      let offpct = 100*offlow/tail
     end
   end
 end
 
 echo "x1_step_error_pct = $&error"
-if error < 1
-  echo "slew_v_per_us = $&slew"
+echo "off_side_pct = $&offpct"
+if steered = 2
+  echo "slew_interval_ns = $&interval"
+  if error < 1
+    echo "slew_v_per_us = $&slew"
+  end
 end
 rusage time
 .endc

@@ -1,4 +1,4 @@
-ota1_slew: integrator1 slew, DAC kick and headroom on the largest step
+ota1_slew: integrator1 slew, DAC kick and virtual grounds on the largest step
 
 * =============================================================================
 * ota1_slew.sp        OTA1 slew and DAC kick on the largest integration step
@@ -11,73 +11,64 @@ ota1_slew: integrator1 slew, DAC kick and headroom on the largest step
 * are measured: a half step that centres X1, then U = +0.707 with V = -1 and
 * U = -0.707 with V = +1 in turn, so X1 swings between +0.122 and -0.122 V.
 *
-* Each output is kicked away from its final value when the DAC switches close.
-* Its slew is taken from 20 % to 80 % of the transfer from that extremum to
-* the value at the end of ph2, searched from the extremum on, because the
-* first switch to close can push the other output across those levels early.
-* The voltage across Cc is taken the same way. The slew is printed only when
-* both steps land within 1 % of a1 (U - V).
+* The DAC step kicks both virtual grounds and steers the whole tail current
+* into one side of the input pair for some nanoseconds. The slew is the rate
+* of X1 over the interval in which the other side carries under 10 % of the
+* tail, halved to give the rate of one output, and the worse of the two steps
+* is printed. The rate across Cc is taken over the same interval. No slew is
+* printed without such an interval, or when a step lands more than 1 % away
+* from a1 (U - V). The output rate of each side alone is not used, because the
+* kick moves the outputs' common mode by more than their difference.
 *
-* The output NMOS must keep its drain above Vgs - Vt, or above 0.1 V (about
-* four thermal voltages) when it is nearly off, and the output PMOS its drain
-* below Vg + |Vt|. Vt is read from the diode replicas below at 0.1 uA a square,
-* about 50 mV under the model's threshold, so the floor errs high.
-*
-* Nets inside integrator1 are named only at the top of the .control block, so
-* the same stimulus can drive the extracted cell. ib1_cut is fed into ib1 in
-* place of OTA1's reference diode (1.5e-6 halves the OTA's currents).
+* The pair's devices and OTA1's reference diode are found in the simulated
+* netlist by post/pair_bench.py, which writes their currents into pair.inc.
+* ib1_scale sets OTA1's reference current as a share of its value at the
+* operating point: the bench feeds the rest into ib1 in place of the diode.
 
 .include $ROOT/benches/int1_drive.inc
+.include pair.inc
 
-* -----------------------------------------------------------------------------
-* Threshold replicas of OTA1's output devices
-* -----------------------------------------------------------------------------
-irn   vdd    vtn    {0.1u*9/0.7}
-xrn   vtn    vtn    0      0    sky130_fd_pr__nfet_01v8_lvt w=9  l=0.7 ad=2.61 as=2.61 pd=18.58 ps=18.58
-irp   vtp    0      {0.1u*10/0.5}
-xrp   vtp    vtp    vdd    vdd  sky130_fd_pr__pfet_01v8     w=10 l=0.5 ad=2.9  as=2.9  pd=20.58 ps=20.58
+.param ib1_scale = 1
 
 .options method=gear reltol=1e-4
-.tran 0.1n {44.2*tclk} 0 0.5n
 
-.csparam period = {tclk}
-.csparam half   = {vdd/2}
-.csparam supply = {vdd}
-.csparam ubig   = {ub}
+.csparam period    = {tclk}
+.csparam half      = {vdd/2}
+.csparam ubig      = {ub}
+.csparam scale     = {ib1_scale}
+.csparam tstop     = {44.2*tclk}
 
 .control
+* OTA1's reference current set by ib1_scale
+op
+let iref = $reference
+let cut  = (1 - scale)*iref
+alter icut = $&cut
+let iref_ua = 1e6*iref*scale
+echo "ib1_ref_ua = $&iref_ua"
+
 * inner nets of the first integrator, named here and nowhere else
-save v(x1p) v(x1n) v(ph1) v(ph1d) v(ph2) v(ph2d) v(vtn) v(vtp)
+save v(x1p) v(x1n) v(ph1) v(ph1d) v(ph2) v(ph2d)
 save v(xint1.vgp) v(xint1.vgn) v(xint1.xsc.tpp) v(xint1.xsc.tpn)
 save v(xint1.xota.millerp) v(xint1.xota.millern)
-save v(xint1.xota.stage1p) v(xint1.xota.stage1n) v(xint1.xota.gatep) v(xint1.xota.gaten)
 save v(xint1.xsc.rpb) v(xint1.xsc.rnb) v(xint1.xsc.ln) v(xint1.xsc.lp)
-run
+tran 0.1n $&tstop 0 0.5n
 let vgp    = v(xint1.vgp)
 let vgn    = v(xint1.vgn)
 let tpp    = v(xint1.xsc.tpp)
 let tpn    = v(xint1.xsc.tpn)
-let ccp    = v(xint1.xota.millerp) - v(x1p)
-let ccn    = v(xint1.xota.millern) - v(x1n)
-let ngatep = v(xint1.xota.stage1p)
-let ngaten = v(xint1.xota.stage1n)
-let pgatep = v(xint1.xota.gatep)
-let pgaten = v(xint1.xota.gaten)
+let cc     = (v(xint1.xota.millerp) - v(x1p)) - (v(xint1.xota.millern) - v(x1n))
 let sw3p   = v(xint1.xsc.rpb)
 let sw3n   = v(xint1.xsc.rnb)
 let sw4n   = v(xint1.xsc.ln)
 let sw4p   = v(xint1.xsc.lp)
+let ip     = $pair_p
+let in     = $pair_n
+let x1     = v(x1p) - v(x1n)
 
-* saturation floor and ceiling of the output devices
 define vmax(a,b) (a+b+abs(a-b))/2
 define vmin(a,b) (a+b-abs(a-b))/2
-let floorp  = vmax(ngatep - v(vtn), 0.1)
-let floorn  = vmax(ngaten - v(vtn), 0.1)
-let ceilp   = vmin(pgatep + supply - v(vtp), supply - 0.1)
-let ceiln   = vmin(pgaten + supply - v(vtp), supply - 0.1)
-let marginp = vmin(v(x1p) - floorp, ceilp - v(x1p))
-let marginn = vmin(v(x1n) - floorn, ceiln - v(x1n))
-let x1      = v(x1p) - v(x1n)
+let ioff = vmin(ip, in)
 
 let a1        = 4/28
 let step      = -(ubig + 1)
@@ -85,9 +76,12 @@ let error     = 0
 let kick      = 0
 let slew      = 1e6
 let ccslew    = 1e6
+let offpct    = 0
+let interval  = 1e6
+let steered   = 2
+let tailmin   = 1
 let vgmin     = 10
 let outmin    = 10
-let margin    = 10
 let offmargin = 1e3
 
 * clock 42 steps by +1.707, clock 43 by -1.707
@@ -114,63 +108,62 @@ foreach clock 42 43
     end
   end
 
-  * outputs, then the voltage across Cc, from the extremum to the end of ph2
-  let index = 0
-  foreach signal v(x1p) v(x1n) ccp ccn
-    meas tran s0 find $signal at=$&tsample
-    meas tran sk find $signal at=$&tkick
-    meas tran sf find $signal at=$&tend
-    meas tran shi max $signal from=$&tkick to=$&tend
-    meas tran slo min $signal from=$&tkick to=$&tend
-    let tx = tkick
+  * kick, the outputs' largest move away from their final values
+  foreach side p n
+    meas tran s0 find v(x1$side) at=$&tsample
+    meas tran sf find v(x1$side) at=$&tend
+    meas tran shi max v(x1$side) from=$&tkick to=$&tend
+    meas tran slo min v(x1$side) from=$&tkick to=$&tend
     if sf < s0
-      let sx  = shi
-      let s20 = sx + 0.2*(sf - sx)
-      let s80 = sx + 0.8*(sf - sx)
-      if sx - sk > 2e-4
-        let level = sx - 1e-4
-        meas tran tx when $signal=$&level rise=1 from=$&tkick
-      end
-      meas tran t20 when $signal=$&s20 fall=1 from=$&tx
-      meas tran t80 when $signal=$&s80 fall=1 from=$&tx
+      let away = shi - s0
     else
-      let sx  = slo
-      let s20 = sx + 0.2*(sf - sx)
-      let s80 = sx + 0.8*(sf - sx)
-      if sk - sx > 2e-4
-        let level = sx + 1e-4
-        meas tran tx when $signal=$&level fall=1 from=$&tkick
-      end
-      meas tran t20 when $signal=$&s20 rise=1 from=$&tx
-      meas tran t80 when $signal=$&s80 rise=1 from=$&tx
+      let away = s0 - slo
     end
-    let rate = 0.6*abs(sf - sx)/(t80 - t20)/1e6
-    let index = index + 1
-    if index <= 2
-      if rate < slew
-        let slew = rate
-      end
-      if abs(sx - s0) > kick
-        let kick = abs(sx - s0)
-      end
-    else
-      if rate < ccslew
-        let ccslew = rate
-      end
+    if away > kick
+      let kick = away
+    end
+    if slo < outmin
+      let outmin = slo
     end
   end
 
-  * output devices in saturation
-  foreach side p n
-    meas tran low min v(x1$side) from=$&tfrom to=$&tend
-    if low < outmin
-      let outmin = low
-      let level  = low + 1e-4
-      meas tran outfloor find floor$side when v(x1$side)=$&level fall=1 from=$&tfrom
+  * steered interval, the off side under 10 % of the tail before the step
+  let tquiet = tkick - 2n
+  meas tran ipq find ip at=$&tquiet
+  meas tran inq find in at=$&tquiet
+  let tail  = ipq + inq
+  let limit = 0.1*tail
+  if tail < tailmin
+    let tailmin = tail
+  end
+  meas tran offlow min ioff from=$&tkick to=$&tend
+  if offlow < limit
+    * the last interval, because the kick can steer the pair briefly before it
+    meas tran t1 when ioff=$&limit fall=last from=$&tkick to=$&tend
+    meas tran t2 when ioff=$&limit rise=1 from=$&t1
+    meas tran offhigh max ioff from=$&t1 to=$&t2
+    meas tran xa find x1 at=$&t1
+    meas tran xb find x1 at=$&t2
+    meas tran ca find cc at=$&t1
+    meas tran cb find cc at=$&t2
+    let rate   = abs(xb - xa)/2/(t2 - t1)/1e6
+    let ccrate = abs(cb - ca)/2/(t2 - t1)/1e6
+    if rate < slew
+      let slew = rate
     end
-    meas tran low min margin$side from=$&tfrom to=$&tend
-    if low < margin
-      let margin = low
+    if ccrate < ccslew
+      let ccslew = ccrate
+    end
+    if 100*offhigh/tail > offpct
+      let offpct = 100*offhigh/tail
+    end
+    if 1e9*(t2 - t1) < interval
+      let interval = 1e9*(t2 - t1)
+    end
+  else
+    let steered = steered - 1
+    if 100*offlow/tail > offpct
+      let offpct = 100*offlow/tail
     end
   end
 
@@ -190,16 +183,20 @@ foreach clock 42 43
   end
 end
 
+let tail_ua = 1e6*tailmin
+echo "tail_ua = $&tail_ua"
 echo "x1_step_error_pct = $&error"
 echo "kick_v = $&kick"
 echo "vg_min_v = $&vgmin"
 echo "out_min_v = $&outmin"
-echo "out_floor_v = $&outfloor"
-echo "out_margin_v = $&margin"
 echo "dac_off_margin_ns = $&offmargin"
-echo "cc_slew_v_per_us = $&ccslew"
-if error < 1
-  echo "slew_v_per_us = $&slew"
+echo "off_side_pct = $&offpct"
+if steered = 2
+  echo "slew_interval_ns = $&interval"
+  echo "cc_slew_v_per_us = $&ccslew"
+  if error < 1
+    echo "slew_v_per_us = $&slew"
+  end
 end
 rusage time
 .endc
