@@ -12,7 +12,7 @@ SIGNOFF ?= signoff
 MAGIC   ?= magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all check demo layout layout_figure merged logic signoff rate tones switch_floor crossings flow sweeps datasheet clean $(BENCHES)
+.PHONY: all check demo layout layout_figure merged logic signoff rate tones switch_floor overload crossings flow sweeps datasheet clean $(BENCHES)
 
 all: check
 
@@ -91,6 +91,13 @@ rate:
 switch_floor:
 	$(SIGNOFF) sim benches/floor.toml switch_sfdr_linear --corner tt --out build/floor
 	grep -H "Total analysis time" build/floor/spec/switch_sfdr_linear/tt/run.log
+
+# -----------------------------------------------------------------------------
+# Overload reset and recovery of the whole modulator at ss_cold, outside CI
+# -----------------------------------------------------------------------------
+# About 2300 clocks, near 40 CPU minutes.
+overload:
+	$(SIGNOFF) sim benches/overload.toml top_overload --corner ss_cold --out build/overload
 
 # -----------------------------------------------------------------------------
 # Shortest bench of each block at the crossings, outside CI
