@@ -411,6 +411,163 @@ phases, run by hand on 23 December 2026.
    are shaped by the first integrator or by the whole loop; the model does not
    give a figure for them. The row int1_settling still takes the ph1 steps.
 
+1.12 Slew and recovery from reset
+---------------------------------
+
+1. ota1_slew took the 20 to 80 % rate of the largest DAC step, which settles
+   linearly after the kick, so its figure did not follow the tail current.
+   The bench now finds OTA1's input pair and reference diode in the
+   simulated netlist (post/pair_bench.py, a command bench, because the
+   extracted devices are renumbered), saves the pair's currents and takes
+   the rate of X1 over the interval in which the off side carries under 10 %
+   of the tail, halved to one output, on the worse of the two steps. The
+   output rate of each side alone was tried first on a copy of the old deck
+   (schematic, ss_cold) and dropped, because the kick moves the outputs'
+   common mode more than their difference: the worse side read 9.11 V/us at
+   a tail of 12.9 uA and 1.36 V/us at 5.0 uA. X1's rate over the same
+   intervals read 10.01 and 3.96 V/us, in the ratio of the tails. int1_step
+   reads the drawn integrator1 the same way.
+2. The first int1_reset deck read every state one clock
+   early, so its steps read -100 % and -200 %. ph2 falls about 1 ns after the
+   clock edge and each search started at the edge. The searches now start in
+   mid clock.
+3. The first seven steps after reset release at ss_cold missed a1 (U - V),
+   as section 1.10, item 4 gives. They came from the power-on start-up and
+   not from the reset shorts. The dsm2_dc deck of the first model bench
+   released reset 4 clocks after power-up, while OTA1's bias and its output
+   common mode were still rising: in a schematic copy of int1_reset at
+   ss_cold the outputs sat at 0.60 V against 0.90 V at clock 4, and settled
+   within 9 clocks. A copy of int1_reset with its release at clock 4 (ss_cold,
+   extracted leaves) read the first eight steps -4.90, -32.6, -34.3, -33.4,
+   -21.7, -24.4, -13.5 and -1.71 % from a1 (U - V), while the 4-clock overload
+   reset of the same run read -0.064 % on its first step. The controller
+   holds reset for 64 clocks after power-on, so no circuit was changed.
+
+int1_reset releases reset after 10 clocks of power-on and again after a
+4-clock reset that follows six steps of +1.707. Its first step after either
+release read as follows (signoff sim of int1_reset on the extracted leaves,
+23 December 2026, the deck of commit fd843b3). The row int1_reset_step allows
+1 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - After power-on
+     - After the overload reset
+   * - tt
+     - -0.154 %
+     - -0.097 %
+   * - ss_cold
+     - -0.116 %
+     - -0.077 %
+   * - ff_hot
+     - -0.186 %
+     - -0.173 %
+
+A copy of dsm2_dc at ss_cold with the controller and the extracted leaves,
+run for 24 clocks after the release at clock 68 with X1 read as the charge on
+Ci1, gave a first step of -0.0713 against -0.0715 for a1 (U - V) and the next
+23 within 0.05 % of it, so the model bench's comparison need not skip clocks
+for the first integrator's recovery.
+
+The slew figures below are from signoff sim of ota1_slew on the extracted
+leaves and of int1_step on the drawn integrator1, 23 December 2026, the decks
+of commit e6739f5. ib1_scale of 0.5 halves OTA1's reference current as read
+at the operating point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - tail current, uA
+     - 15.75
+     - 12.64
+     - 20.60
+   * - slew (row ota1_slew), V/us
+     - 11.19
+     - 9.27
+     - 7.93
+   * - rate across Cc, V/us
+     - 9.33
+     - 7.03
+     - 7.31
+   * - steered interval, ns
+     - 6.36
+     - 9.32
+     - 3.56
+   * - off side at most, % of the tail
+     - 9.94
+     - 9.43
+     - 9.44
+   * - tail current at ib1_scale 0.5, uA
+     - 7.89
+     - 6.34
+     - 10.33
+   * - slew at ib1_scale 0.5, V/us
+     - 5.28
+     - 4.55
+     - 5.95
+   * - slew ratio, half to full current
+     - 0.472
+     - 0.490
+     - 0.750
+   * - int1_step slew (row integrator1_slew), V/us
+     - 11.49
+     - 9.21
+     - 8.82
+   * - int1_step off side at most, %
+     - 9.69
+     - 9.41
+     - 8.46
+
+At ff_hot the pair is fully steered for only 3.6 ns after the kick, and the
+rate over that interval is set by the recovery from the kick more than by the
+tail current. A step of U = +-1.4 in place of +-0.707 (a copy of the deck at
+ff_hot) lengthened the interval to 5.6 ns and read 7.33 and 6.52 V/us at full
+and half current, and took the virtual grounds to -0.067 V, so it was not
+kept.
+
+1.13 Overload reset in the transistor loop
+------------------------------------------
+
+top_overload (make overload) runs dsm2 with the controller at ss_cold on the
+extracted leaves. From clock 100 the input holds U = +1.3, the controller
+resets the loop at clock 227.0 after 128 equal bits and releases it at clock
+231.0, and the overload ends at that reset, after which a -6 dBFS tone at
+6 kHz follows. The run of 23 December 2026 (deck of commit 06541b0, 1429 s of
+CPU) read the following over the 2048 clocks after the release.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - resets in the overload
+     - 1
+   * - X1 and X2 at the first clock after release
+     - +1.91 % and +0.22 % of the reference
+   * - X1 and X2 peaks
+     - 24.1 % and 19.7 % of the reference
+   * - mean of the first 64 bits
+     - +0.344
+   * - largest 64-bit running mean
+     - 0.500
+   * - tone amplitude against the input, through sinc3
+     - -0.008 %
+   * - in-band SNDR, 2048 clocks, 8 band bins
+     - 88.3 dB
+
+The first 16 states after the release are in the run's
+top_overload_record.txt. Read at each ph1 edge from the same record, X1's
+steps match a1 (U - V) with an RMS residual of 0.1 mV from the first clock
+after the release on. X1 and X2 peak about 920 clocks after the release, on
+the tone, and reach 20.4 % and 10.1 % in the first 64 clocks, so the loop
+converts the tone from the first clock after the overload reset.
+
 2 Simulation time
 =================
 
