@@ -95,7 +95,7 @@ switch_floor:
 # -----------------------------------------------------------------------------
 # Overload reset and recovery of the whole modulator at ss_cold, outside CI
 # -----------------------------------------------------------------------------
-# About 2300 clocks, near 40 CPU minutes.
+# About 2300 clocks, near 25 CPU minutes.
 overload:
 	$(SIGNOFF) sim benches/overload.toml top_overload --corner ss_cold --out build/overload
 

@@ -142,6 +142,7 @@ A fresh machine needs the tools listed in section 3. Then:
 | `make tones` | worst SNDR of the ideal loop over the tone set, with and without the resonator |
 | `make sweeps` | model SNDR against input level and tone frequency at every corner, into `build/sweeps/` and `doc/figures/sndr_*.png` |
 | `make crossings` | each block's shortest bench at the five crossings of `benches/crossings.toml` |
+| `make overload` | the whole modulator at ss_cold, reset by the controller on a held overload and then converting a -6 dBFS tone, into `build/overload/` (about 25 CPU minutes) |
 | `make layout_figure` | writes `doc/figures/integrator1_layout.png` with KLayout |
 | `make logic` | runs the controller's self-checking bench around the loop model and its reset test in Icarus, logs in `build/logic/` |
 | `make datasheet RUN=...` | writes the datasheet's result tables and plots from a sign-off run folder (default `build/signoff`) |
