@@ -4,7 +4,7 @@
 
 CONFIG  := signoff/modulator.toml
 BENCHES := top_spectrum top_sine ota1_loop ota2_loop ota1_slew ota_op switch_sfdr \
-           bias_startup comparator clock_gen int1_op int1_resonator
+           bias_startup comparator clock_gen int1_op int1_resonator int1_reset
 CORNERS := tt ss_cold ff_hot
 LAYOUTS := $(patsubst %,build/layout/%.gds,ota integ1_sc integrator1)
 PYTHON  ?= python3
