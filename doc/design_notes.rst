@@ -524,6 +524,9 @@ at the operating point.
      - 9.41
      - 8.46
 
+signoff run signoff/integrator1.toml on commit 953ca56 ended in SIGNOFF PASS
+with the same int1_step figures, DRC and LVS.
+
 At ff_hot the pair is fully steered for only 3.6 ns after the kick, and the
 rate over that interval is set by the recovery from the kick more than by the
 tail current. A step of U = +-1.4 in place of +-0.707 (a copy of the deck at
