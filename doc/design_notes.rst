@@ -527,9 +527,14 @@ at the operating point.
 signoff run signoff/integrator1.toml on commit 953ca56 ended in SIGNOFF PASS
 with the same int1_step figures, DRC and LVS.
 
-At ff_hot the pair is fully steered for only 3.6 ns after the kick, and the
-rate over that interval is set by the recovery from the kick more than by the
-tail current. A step of U = +-1.4 in place of +-0.707 (a copy of the deck at
+At ff_hot the slew does not follow the tail current. A copy of the ff_hot
+deck that wrote the pair's currents and the tail node showed the pair
+steered twice in the +1.707 step, by the PMOS DAC switch 1 ns after ph2d and
+by the slowly turned-on NMOS switch 9 ns after it, for 2 to 4 ns each. In
+both the kick moves the virtual grounds' common mode, which takes the tail
+node with it (0.87 to 0.64 V in the second), and the tail node's capacitance
+then adds up to 10 uA to the on side's 20 uA. The rate over those intervals
+follows the kick more than the tail current. A step of U = +-1.4 in place of +-0.707 (a copy of the deck at
 ff_hot) lengthened the interval to 5.6 ns and read 7.33 and 6.52 V/us at full
 and half current, and took the virtual grounds to -0.067 V, so it was not
 kept.
