@@ -23,7 +23,7 @@ ifeq ($(strip $(BENCHES)),)
 $(error no bench names could be read from $(CONFIG) with $(PYTHON))
 endif
 
-.PHONY: all check demo kit layout layout_figure merged logic signoff rate tones switch_floor crossings flow sweeps datasheet noise_table noise_check clean $(BENCHES) $(ONCE_BENCHES)
+.PHONY: all check demo kit layout layout_figure merged logic signoff rate tones switch_floor overload crossings flow sweeps datasheet noise_table noise_check clean $(BENCHES) $(ONCE_BENCHES)
 
 all: check
 
@@ -114,6 +114,13 @@ rate: kit
 switch_floor: kit
 	$(SIGNOFF) sim benches/floor.toml switch_sfdr_linear --corner tt --out build/floor
 	grep -H "Total analysis time" build/floor/spec/switch_sfdr_linear/tt/run.log
+
+# -----------------------------------------------------------------------------
+# Overload reset and recovery of the whole modulator at ss_cold, outside CI
+# -----------------------------------------------------------------------------
+# About 2300 clocks, near 25 CPU minutes.
+overload:
+	$(SIGNOFF) sim benches/overload.toml top_overload --corner ss_cold --out build/overload
 
 # -----------------------------------------------------------------------------
 # Shortest bench of each block at the crossings, outside CI

@@ -251,6 +251,9 @@ the run they came from.
 | `make sweeps` | the model bench at each corner into `build/sweeps/CORNER/` where none is there, then the model SNDR against level and tone frequency into `build/sweeps/results/`, rewrites `doc/figures/sndr_amplitude.png` and `sndr_frequency.png` (committed) | 1053 to 1081 s of ngspice CPU a corner for the model bench; the sweeps themselves are not timed |
 | `make crossings` | each block's shortest bench at the five crossings of `benches/crossings.toml`, into `build/crossings/BENCH/` | not timed; the same benches took 801 s of CPU at tt in section 2.2, so about 13 minutes a crossing |
 | `make rate` | top_sine for 32 clocks at tt and ss_cold into `build/rate/`, prints the CPU time of each | 76.0 and 69.5 s of CPU, before the leaves were extracted |
+| `make overload` | the whole modulator at ss_cold, reset by the controller on a held overload and then converting a -6 dBFS tone, into `build/overload/` | 1429 s of CPU (deck of 06541b0) |
+| `make noise_table` | int1_noise at tt and ff_hot with ngspice's noise summary, prints the ph2 noise by contributor and the frequencies below which 25, 50 and 90 % of it lie, into `build/noise_table/` | under a minute |
+| `make noise_check` | int1_noise with a reference source and a 4112-clock transient of integrator1 with the same seeded source at OTA1's input, prints the Cs1 term of both, into `build/noise_check/` | near two CPU hours |
 | `make switch_floor` | the switch SFDR bench with resistors for switches into `build/floor/` | 8.0 s of CPU |
 | `make layout_figure` | `make layout` where needed, then rewrites `doc/figures/integrator1_layout.png` with KLayout (committed) | under 1 s after `make layout` |
 | `make logic` | the controller's self-checking bench around the loop model and its reset test in Icarus, logs in `build/logic/` | 1 s |
