@@ -10,12 +10,15 @@ int1_noise: first-integrator thermal noise per sample, ph1 and ph2 held
 * .noise of held phases: it ignores noise folding and the part of ph2 left
 * unsettled.
 *
-* ph1 gives the noise across Cs1 at the end of tracking. ph2 gives the charge
-* on Ci1, read as X1 and referred to the input through the measured a1. Of the
-* OTA's noise vn, only Cs1 vn stays on Ci1 each clock. The part on Cp (the
-* pair's gate and the virtual-ground wiring) leaves Cp (vn[n] - vn[n-1]), a
-* first difference, so it is given apart and is not in noise_in_uv.
-*
+* ph1 gives the noise across Cs1 at the end of tracking. ph2 gives the noise
+* across Cs1 with its top plate on the virtual ground, which is the charge that
+* stays on Ci1 each clock, and the noise of X1 across Ci1. Of the OTA's noise
+* vn, the part on Cp (the pair's gate and the virtual-ground wiring) leaves
+* Cp (vn[n] - vn[n-1]) on Ci1, a first difference, so it is given apart and is
+* not in noise_in_uv. X1 / (a1 (1 + Cp/Cs1)) is printed beside the Cs1 read.
+* It reads 0.6 dB high on a white source, because Cp's charge does not follow
+* vn above the loop's bandwidth (design notes, section 1.14).
+
 * The switches' and references' share of ph2 is found on a second copy of
 * integ1_sc with a noiseless ideal OTA. Referred to its bottom-plate source,
 * its noise is the series voltage noise of the Cs1 branch, which is then
@@ -195,6 +198,9 @@ noise v(ncib) vrpb dec 20 $&flo $&fhi
 * poly resistor
 noise v(rpoly) vip dec 20 1k 1t
 
+* ph2 across Cs1, the charge that stays on Ci1
+noise v(ncs) vip dec 20 $&flo $&fhi
+
 * a1 and Cp/Cs1 at 1 kHz: differential drive at the bottom plates, then at
 * test sources in series with the OTA inputs
 alter @vrp[acmag] = 0.5
@@ -239,7 +245,9 @@ let x1_uv = 1e6*noise4.onoise_total
 let ph2_uv = x1_uv/a1m
 let ktc_uv = 1e6*sqrt(ktc_var)
 let ota_x1_uv = sqrt(max(0, ph2_uv^2 - ktc_uv^2))
-let ota_uv = ota_x1_uv/(1 + cp_ratio)
+let ota_ratio_uv = ota_x1_uv/(1 + cp_ratio)
+let cs1_uv = 1e6*noise10.onoise_total
+let ota_uv = sqrt(max(0, cs1_uv^2 - ktc_uv^2))
 let ota_cp_uv = ota_uv*cp_ratio
 let total_uv = sqrt(ph1_uv^2 + ktc_uv^2 + ota_uv^2)
 let ota_share = ota_uv^2/(2*ph1_uv^2)
@@ -250,13 +258,15 @@ echo "noise_ph2_x1_uv = $&x1_uv"
 echo "noise_ph2_ktc_uv = $&ktc_uv"
 echo "noise_ota_uv = $&ota_uv"
 echo "noise_ota_cp_uv = $&ota_cp_uv"
+echo "noise_ph2_cs1_uv = $&cs1_uv"
+echo "noise_ota_x1_ratio_uv = $&ota_ratio_uv"
 echo "cp_over_cs1 = $&cp_ratio"
 echo "noise_in_uv = $&total_uv"
 echo "ota1_noise_share = $&ota_share"
 echo "poly_ktc_ratio = $&poly_ratio"
 
 * Cs1 term of a seeded source held for ref_hold in series with the p input,
-* for the clocked check int1_noise_tran, against the direct read across Cs1
+* for the clocked check int1_noise_tran, read both ways
 if $&rsig > 0
   alter @vrp[acmag] = 0
   alter @vrn[acmag] = 0
@@ -272,14 +282,14 @@ if $&rsig > 0
   let rstep = rfreq[1,rlast] - rfreq[0,rlast-1]
   let rx1_var = mean(0.5*(rx1[0,rlast-1] + rx1[1,rlast])*rstep)*rlast
   let rcs_var = mean(0.5*(rcs[0,rlast-1] + rcs[1,rlast])*rstep)*rlast
-  let ref_estimate_uv = 1e6*sqrt(rx1_var)/($a1_kept*(1 + $cp_kept))
-  let ref_direct_uv = 1e6*sqrt(rcs_var)
+  let ref_estimate_uv = 1e6*sqrt(rcs_var)
+  let ref_x1_ratio_uv = 1e6*sqrt(rx1_var)/($a1_kept*(1 + $cp_kept))
   let ref_sigma_uv = 1e6*$&rsig
   let ref_hold_ns = 1e9*$&rhold
   echo "ref_sigma_uv = $&ref_sigma_uv"
   echo "ref_hold_ns = $&ref_hold_ns"
   echo "ref_estimate_uv = $&ref_estimate_uv"
-  echo "ref_direct_uv = $&ref_direct_uv"
+  echo "ref_x1_ratio_uv = $&ref_x1_ratio_uv"
 end
 rusage time
 .endc

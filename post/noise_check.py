@@ -59,8 +59,8 @@ def held_samples(folder, vdd, skip=2):
         if later.size:
             instants.append(0.5 * (fall + later[0]))
     instants = np.array(instants[skip:])
-    if instants.size < 16:
-        raise CheckError(f"{folder}: {instants.size} clocks in the record")
+    if band_bins(instants.size) < 1:
+        raise CheckError(f"{folder}: {instants.size} clocks leave no bin in the band")
     period = np.diff(instants)
     if np.any(np.abs(period * FS - 1) > 0.02):
         raise CheckError(f"{folder}: a clock is missing or doubled in the record")
@@ -68,16 +68,23 @@ def held_samples(folder, vdd, skip=2):
     held = waveform.sample(time, waveform.column(record, "cs1"), instants)
     for parity in (0, 1):
         held[parity::2] -= held[parity::2].mean()
+    # the source holds each value until the next time point
     source = waveform.column(record, "vnoise")
-    return held, float(np.std(source))
+    weights = np.diff(time)
+    return held, float(np.sqrt(np.sum(source[:-1] ** 2 * weights) / np.sum(weights)))
+
+
+def band_bins(size):
+    """Bins from the first up to FS / (2 OSR)."""
+    return int(math.floor(size / (2 * OSR) + 1e-9))
 
 
 def in_band_power(sequence):
-    """Power of a per-clock sequence below FS / (2 OSR), Hann window."""
-    window = np.hanning(sequence.size)
-    spectrum = np.abs(np.fft.rfft(sequence * window)) ** 2 * 2 / np.sum(window ** 2) / sequence.size
-    edge = int(sequence.size / (2 * OSR))
-    return float(np.sum(spectrum[1:edge + 1]))
+    """Power of a per-clock sequence in the band's bins. The sequence is white
+    noise with no tone, so no window is needed, and a window would leave fewer
+    independent bins in the band."""
+    spectrum = np.abs(np.fft.rfft(sequence)) ** 2 * 2 / sequence.size ** 2
+    return float(np.sum(spectrum[1:band_bins(sequence.size) + 1]))
 
 
 # -----------------------------------------------------------------------------
@@ -89,7 +96,7 @@ def check(estimate_log, tran_folders, vdd):
     sigma = need(estimate, "ref_sigma_uv", estimate_log)
     hold = need(estimate, "ref_hold_ns", estimate_log)
     predicted = need(estimate, "ref_estimate_uv", estimate_log)
-    direct = need(estimate, "ref_direct_uv", estimate_log)
+    ratio = need(estimate, "ref_x1_ratio_uv", estimate_log)
 
     parts, sources = [], []
     for folder in tran_folders:
@@ -106,15 +113,16 @@ def check(estimate_log, tran_folders, vdd):
     variance = float(np.mean(held ** 2)) * held.size / (held.size - 2 * len(parts))
     measured = 1e6 * math.sqrt(variance)
     in_band = 1e6 * math.sqrt(np.mean([in_band_power(part) for part in parts]))
-    in_band_predicted = predicted / math.sqrt(OSR)
+    in_band_predicted = predicted * math.sqrt(np.mean([2 * band_bins(part.size) / part.size
+                                                       for part in parts]))
     return {
         "clocks": held.size,
         "source_rms_uv": 1e6 * float(np.mean(sources)),
         "cs1_tran_uv": measured,
         "cs1_estimate_uv": predicted,
-        "cs1_direct_uv": direct,
+        "cs1_x1_ratio_uv": ratio,
         "tran_over_estimate_db": 20 * math.log10(measured / predicted),
-        "tran_over_direct_db": 20 * math.log10(measured / direct),
+        "tran_over_x1_ratio_db": 20 * math.log10(measured / ratio),
         "variance_spread_db": 10 * math.log10(1 + math.sqrt(2 / held.size)),
         "in_band_tran_uv": in_band,
         "in_band_estimate_uv": in_band_predicted,
