@@ -576,6 +576,68 @@ after the release on. X1 and X2 peak about 920 clocks after the release, on
 the tone, and reach 20.4 % and 10.1 % in the first 64 clocks, so the loop
 converts the tone from the first clock after the overload reset.
 
+1.14 Checking the noise estimate in a clocked run
+--------------------------------------------------
+
+int1_noise refers OTA1's noise to the input in a held ph2 state. The charge
+that the OTA's input noise leaves on Ci1 each clock is Cs1 times the noise
+across Cs1 when ph2 opens, and it accumulates. The part held on Cp (the pair's
+gate and the virtual-ground wiring) returns in the next clock and leaves a first
+difference, which the model applies apart. The first estimate took the Cs1 term
+as the X1 noise over a1 (1 + Cp/Cs1), with Cp/Cs1 (0.20 at tt) measured at
+1 kHz.
+
+The estimate was checked once with make noise_check at tt, on the extracted
+leaves of commit 42a568b (the OTA as landed before the redesign of section
+1.15), 23 December 2026. int1_noise_tran runs integrator1 in its clocked phases
+for 4112 clocks with U at zero and V alternating. A trrandom source in series
+with OTA1's p input holds a Gaussian value of 6 mV RMS for 4 ns. At 600 uV
+its Cs1 term (243 uV) would be near the OTA's own from .noise (157 uV at tt),
+but a 16-clock record at that size read sample differences of 78 uV RMS
+between reltol of 1e-3 and 1e-4. The source is therefore ten times larger, so
+that the simulator's tolerance stays 20 dB below it, and the loop is linear at
+that size. int1_noise, run with the
+same source (ref_sigma of 6 mV, ref_hold of 4 ns), gives the Cs1 term of that
+source both ways from an AC sweep of the held ph2 state against its spectrum
+2 sigma^2 T sinc^2(f T). post/noise_check.py samples the voltage across Cs1 in
+each gap between ph2 and ph1, removes the mean of each parity and compares.
+
+The table gives the figures of that run. The transient took 6780 s of CPU.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Clocks read
+     - 4094
+   * - Cs1 term, transient (uV RMS a clock)
+     - 2448
+   * - Cs1 term, read across Cs1 in held ph2 (uV RMS)
+     - 2426
+   * - Cs1 term, X1 / (a1 (1 + Cp/Cs1)) (uV RMS)
+     - 2620
+   * - Transient against the read across Cs1 (dB)
+     - +0.08
+   * - Transient against the X1 ratio (dB)
+     - -0.59
+   * - Spread of a 4094-clock variance (dB)
+     - 0.09
+   * - In-band part, transient (uV RMS, 15 bins)
+     - 175.7
+   * - In-band part of the read across Cs1, white (uV RMS)
+     - 207.6
+
+Both estimates lie within 1 dB of the transient, and the read across Cs1 lies
+within the record's own spread. The X1 ratio reads high because Cp's charge
+does not follow the input above the loop's bandwidth, where most of the noise
+lies. The in-band part reads 1.45 dB under the estimate, within the scatter of
+15 bins (about 1 dB), and the per-clock sequence is white (correlation of
+0.0002 at lag 1). int1_noise therefore now takes the OTA's Cs1 term from the
+noise across Cs1 in ph2, less the switches' part, and prints the X1 ratio
+beside it. On the landed OTA the share fell from 2.54 to 1.75 at tt and from
+2.85 to 1.82 at ff_hot (signoff sim of commit 27622ca).
+
 2 Simulation time
 =================
 
