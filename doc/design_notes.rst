@@ -595,8 +595,8 @@ with OTA1's p input holds a Gaussian value of 6 mV RMS for 4 ns. At 600 uV
 its Cs1 term (243 uV) would be near the OTA's own from .noise (157 uV at tt),
 but a 16-clock record at that size read sample differences of 78 uV RMS
 between reltol of 1e-3 and 1e-4. The source is therefore ten times larger, so
-that the simulator's tolerance stays 20 dB below it, and the loop is linear at
-that size. int1_noise, run with the
+that the simulator's tolerance stays 20 dB below it. The input pair then sees
+2.4 mV RMS, far inside its linear range. int1_noise, run with the
 same source (ref_sigma of 6 mV, ref_hold of 4 ns), gives the Cs1 term of that
 source both ways from an AC sweep of the held ph2 state against its spectrum
 2 sigma^2 T sinc^2(f T). post/noise_check.py samples the voltage across Cs1 in
