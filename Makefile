@@ -112,9 +112,11 @@ crossings:
 # -----------------------------------------------------------------------------
 NOISE_CORNERS := tt ff_hot
 
+# A missed ota1_noise_share row must not stop the table. A run that fails
+# leaves no raw files, and the script then fails on them.
 noise_table:
 	rm -rf build/noise_table
-	$(SIGNOFF) sim $(CONFIG) int1_noise --corner $(subst $(space),$(comma),$(NOISE_CORNERS)) \
+	-$(SIGNOFF) sim $(CONFIG) int1_noise --corner $(subst $(space),$(comma),$(NOISE_CORNERS)) \
 	    --at table=1 --out build/noise_table
 	$(PYTHON) post/noise_table.py $(foreach c,$(NOISE_CORNERS),build/noise_table/spec/int1_noise/$(c)_table_1.0) \
 	    > build/noise_table/table.md
