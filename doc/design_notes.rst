@@ -411,6 +411,218 @@ phases, run by hand on 23 December 2026.
    are shaped by the first integrator or by the whole loop; the model does not
    give a figure for them. The row int1_settling still takes the ph1 steps.
 
+1.12 OTA1 noise redesign
+------------------------
+
+OTA1 was redesigned for its sampled noise. The pair current is doubled by
+OTA1's reference in bias_gen (6 uA, was 3 uA, and 2 uA for OTA2, so OTA2 keeps
+a third of OTA1's current), the first-stage loads run at a gm/Id of 4.7 (was
+10.2), Rc is about 4.9 kOhm against 1/gm2 of 3.3 kOhm (was 8.9 kOhm against
+2.2 kOhm), Cc is 1.79 pF (was 0.9 pF) and the output PMOS carries 12 uA
+(was 16.6 uA) to pay for part of the current. The schematic operating point
+is from int1_noise's ph2 state at tt.
+
+The ph2 noise of integrator1 was broken down by contributor with make
+noise_table, on the extracted leaves at tt and ff_hot, once on the landed OTA
+(commit 4cd2066, 23 December 2026) and once on the final OTA (the commit that
+brought in this section, same day). Each group's share of the X1 noise in
+ph2, and the frequencies below which a part of it lies:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Contributor
+     - Landed, tt (%)
+     - Landed, ff_hot (%)
+     - Final, tt (%)
+     - Final, ff_hot (%)
+   * - input pair
+     - 20.1
+     - 21.1
+     - 20.1
+     - 21.1
+   * - first-stage loads
+     - 41.4
+     - 40.6
+     - 19.4
+     - 18.3
+   * - Miller resistors
+     - 19.2
+     - 18.9
+     - 23.0
+     - 22.7
+   * - output stage
+     - 13.7
+     - 14.7
+     - 28.7
+     - 30.5
+   * - CMFB
+     - 0.3
+     - 0.3
+     - 0.5
+     - 0.5
+   * - switches and references
+     - 5.2
+     - 4.3
+     - 8.1
+     - 6.8
+   * - bias
+     - 0.1
+     - 0.1
+     - 0.1
+     - 0.1
+   * - 25 % of the noise below
+     - 11.0 MHz
+     - 14.6 MHz
+     - 10.4 MHz
+     - 13.1 MHz
+   * - 50 % below
+     - 28.2 MHz
+     - 37.2 MHz
+     - 22.1 MHz
+     - 27.3 MHz
+   * - 90 % below
+     - 122.8 MHz
+     - 149.6 MHz
+     - 114.4 MHz
+     - 137.1 MHz
+   * - X1 noise in ph2
+     - 33.46 uV
+     - 41.04 uV
+     - 23.70 uV
+     - 28.54 uV
+   * - ota1_noise_share
+     - 2.54
+     - 2.85
+     - 1.23
+     - 1.33
+
+The loads now add about as much as the pair, as intended. What is left above
+the loop's unity gain comes from the output stage and Rc, and it does not
+follow Cc: at the pair current and power that the settling and the supply
+allow, that shelf keeps the share above 1.0.
+
+Each attempt below ran int1_noise and ota1_loop with signoff sim, on the
+schematic OTA unless the extracted leaves are named, on 23 December 2026.
+The landed OTA reads a share of 2.89 on the schematic at tt.
+
+1. Rc near 1/gm2, loads at gm/Id 4.7, pair current and Cc raised. With the
+   6 uA reference, Cc of 1.7 pF, Rc of l = 3 (about 4.0 kOhm against 2.4
+   kOhm) and the output PMOS at 18 uA, the share fell to 1.44 at tt, with
+   86 deg and a loop unity of 15.9 MHz. The output stage (28 %) and Rc
+   (25 %) then led, with 90 % of the noise below 217 MHz. Cc of 2.5 pF gave
+   1.30, and Rc of l = 2 and l = 5 gave 1.46 and 1.55. OTA1 drew 79.0 uA and
+   OTA2 30.3 uA, which would take the supply near 224 uW against the 210 uW
+   allowed here. Not adopted, for the power.
+2. Capacitance across the outputs, to take the high-frequency shelf off Ci1.
+   A 1 pF cap_mim_m3_1 between outp and outn read 0.92 at tt with 67 deg. With
+   the output PMOS cut to 12 uA (w = 4, l = 0.6) the margin fell to 60.5 deg,
+   and Rc had to rise to l = 6.5 or 7 (7.4 to 8.1 kOhm) for 73 to 78 deg.
+   Cc of 2.1 pF with 1.5 pF across the outputs read 0.76 at ff_hot, and Cc of
+   1.8 pF with 1 pF across read 0.95, both on the schematic. The second was
+   drawn. On the extracted leaves its loop unity at ss_cold fell to 9.8 MHz
+   (14.3 MHz as landed), and after the DAC kick of ota1_slew the output
+   overshot by 20 % and settled with a time constant of 17 ns, so the largest
+   step was still 1.86 % short at the end of ph2 at ss_cold and the bench
+   printed no slew. Six more drawn sets (Cc of 1.3 to 1.6 pF, 0.5 to 0.75 pF
+   across the outputs, Rc of 5 to 5.5 kOhm, one with a 7 uA reference) left
+   1.56 to 2.94 % at ss_cold. Not adopted: the outputs' capacitance is what
+   slows the settling.
+3. No capacitance across the outputs, Rc of l = 4, Cc swept on the drawn
+   cell. Extracted, the largest step of ota1_slew at ss_cold was short by
+   0.32, 0.49, 0.44 and 0.73 % with Cc of 1.22, 1.48, 1.79 and 2.1 pF (0.52 %
+   as landed), and the share read 1.44, 1.33, 1.23 and 1.16 at tt and 1.58,
+   1.45, 1.33 and 1.25 at ff_hot. Cc of 1.79 pF was adopted: 2.1 pF lowers the
+   share by 6 % for half of the settling margin left under the bench's 1 %.
+
+The row ota1_noise_share (at most 1.0) is therefore listed as pending with
+its best figure. The share fell by 2.1 to 2.2 times in power, and the budget
+of 0.5 needs about twice the pair current again or a stage that keeps its
+high-frequency noise off Ci1 without slowing the step.
+
+OTA1's supply current from ota_op rose from 54.75 to 67.30 uA at tt (98.6 to
+121.1 uW at 1.8 V), and OTA2's from 20.17 to 25.08 uA. The block figures of the
+final design on the extracted leaves (signoff sim at tt, ss_cold and ff_hot,
+no mismatch, 23 December 2026) against the CI run of ff82848:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - Landed (tt, ss_cold, ff_hot)
+   * - ota1_noise_share
+     - 1.23
+     - 1.11
+     - 1.33
+     - 2.54, not run, 2.85
+   * - noise_in_uv (uV)
+     - 163.7
+     - 143.0
+     - 191.3
+     - 214.1, not run, 255.2
+   * - OTA1 gain (dB)
+     - 73.37
+     - 74.35
+     - 68.61
+     - 71.89, 72.70, 66.19
+   * - OTA1 phase margin (deg)
+     - 75.7
+     - 76.9
+     - 75.1
+     - 95.0, 96.1, 93.7
+   * - OTA1 CM phase margin (deg)
+     - 76.9
+     - 76.7
+     - 77.0
+     - 68.6, 68.9, 67.7
+   * - OTA1 loop unity (MHz)
+     - 13.2
+     - 11.0
+     - 15.9
+     - 18.0, 14.3, 22.9
+   * - OTA2 phase margin (deg)
+     - 78.7
+     - 78.3
+     - 79.2
+     - 87.5, 86.5, 88.3
+   * - OTA2 CM phase margin (deg)
+     - 76.6
+     - 76.0
+     - 76.8
+     - 67.6, 66.9, 67.7
+   * - tail headroom (V)
+     - 0.615
+     - 0.386
+     - 0.850
+     - 0.702, 0.464, 0.951
+   * - int1_settle error (%)
+     - 0.027
+     - 0.007
+     - 0.037
+     - 0.035, 0.042, 0.036
+   * - ota1_slew vg_min (V)
+     - 0.033
+     - 0.056
+     - 0.026
+     - 0.078, 0.114, 0.064
+   * - ota1_slew step short at end of ph2 (%)
+     - 0.66
+     - 0.44
+     - 0.63
+     - not read, 0.52, not read
+   * - resonator_g
+     - 4.95e-4
+     - 5.57e-4
+     - 4.34e-4
+     - 4.93e-4, 5.55e-4, 4.36e-4
+
+The DAC kick grew from 0.29 to 0.37 V at ss_cold with the smaller output
+stage, which takes 0.04 to 0.06 V off the virtual-ground minimum. The
+int1_op figures did not change.
+
 2 Simulation time
 =================
 
