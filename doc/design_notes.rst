@@ -1036,7 +1036,8 @@ between 30 MHz and 300 MHz, above the loop's unity gain, where Rc decouples
 Cc from the output. A smaller Rc lowers it by 8 % for 18 deg of phase margin.
 Each change needs a new OTA layout, and each halving of the bandwidth costs
 settling at ss_cold, so the noise stays in the pending list
-(noise_integrator1) as a design target for the fourth-order loop.
+(noise_integrator1) as a design target for the fourth-order loop. The OTA was
+then redrawn for noise (section 1.12).
 
 3.2 Model sweeps
 ----------------
