@@ -623,6 +623,18 @@ The DAC kick grew from 0.29 to 0.37 V at ss_cold with the smaller output
 stage, which takes 0.04 to 0.06 V off the virtual-ground minimum. The
 int1_op figures did not change.
 
+The ota cell was drawn again with the same floorplan and matching. The loads
+keep their 3 x 3 common-centroid grid of finger pairs with 0.5 um fingers,
+each row keeping the edge that faces its gate contacts, and the output PMOS
+keeps four fingers, now 1 um wide and 0.6 um long. Rc is shorter, and each Cc
+grows upward from 21 to 42 um, so the cell is 62.8 by 95.0 um (was 62.8 by
+74.0 um). It stays under integ1_sc's height, and integrator1.tcl places it
+unchanged. signoff run signoff/integrator1.toml on 23 December 2026 passed
+DRC, LVS, extraction and the planted vg_swapped fault, and int1_step read a
+slew of 22.56, 14.55 and 24.91 V/us at tt, ss_cold and ff_hot (22.49, 13.30
+and 35.26 V/us as landed), with the largest step 0.68, 0.52 and 0.74 % short
+at the end of ph2.
+
 2 Simulation time
 =================
 
