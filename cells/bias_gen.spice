@@ -35,8 +35,8 @@ xmsue  kick     enb      vss    vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 
 * -----------------------------------------------------------------------------
 * Outputs
 * -----------------------------------------------------------------------------
-xmib1  ib1      vn       vss    vss  sky130_fd_pr__nfet_01v8     w=6     l=4    nf=6   ad=1.74   as=1.74   pd=12.58  ps=12.58 $ 6 uA for OTA1, doubled with the OTA pair current
-xmib2  ib2      vn       vss    vss  sky130_fd_pr__nfet_01v8     w=2     l=4    nf=2   ad=0.58   as=0.58   pd=4.58   ps=4.58  $ 2 uA for OTA2
+xmib1  ib1      vn       vss    vss  sky130_fd_pr__nfet_01v8     w=3     l=4    nf=3   ad=0.87   as=0.87   pd=6.58   ps=6.58  $ 3 uA for OTA1
+xmib2  ib2      vn       vss    vss  sky130_fd_pr__nfet_01v8     w=1     l=4           ad=0.29   as=0.29   pd=2.58   ps=2.58  $ 1 uA for OTA2
 xmp3   vcmi     vp       vdd    vdd  sky130_fd_pr__pfet_01v8     w=4     l=2    nf=2   ad=1.16   as=1.16   pd=8.58   ps=8.58  $ 2 uA into the vcmi diode
 xmcmi  vcmi     vcmi     vss    vss  sky130_fd_pr__nfet_01v8_lvt w=6     l=1           ad=1.74   as=1.74   pd=12.58  ps=12.58 $ about 0.5 V and 25 kOhm
 xcdec  vcmi     vss                  sky130_fd_pr__cap_mim_m3_1    w=44.57 l=44.57                              $ 4 pF against the top-plate charge of each ph1

@@ -9,10 +9,10 @@
 * -----------------------------------------------------------------------------
 * 2 um fingers throughout, since the narrow-width shift of pfet_01v8 is large.
 * The layout ends the second mirror row with a shorted dummy on either side.
-xmref  ibias    ibias    vdd    vdd  sky130_fd_pr__pfet_01v8     w=12    l=2    nf=6   ad=3.48   as=3.48   pd=24.58  ps=24.58 $ 6 uA in OTA1, 2 uA in OTA2
-xmtail tail     ibias    vdd    vdd  sky130_fd_pr__pfet_01v8     w=64    l=2    nf=32  ad=18.56  as=18.56  pd=128.6  ps=128.6 $ 32 uA, Vdsat near 0.16 V for headroom at ss_cold
-xmnbf  nbias    ibias    vdd    vdd  sky130_fd_pr__pfet_01v8     w=10    l=2    nf=5   ad=2.9    as=2.9    pd=20.58  ps=20.58 $ load diode 4 uA plus the CMFB share 1 uA
-xmcrf  cmref    ibias    vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=2           ad=0.58   as=0.58   pd=4.58   ps=4.58  $ 1 uA, nominal current of xmcm
+xmref  ibias    ibias    vdd    vdd  sky130_fd_pr__pfet_01v8     w=12    l=2    nf=6   ad=3.48   as=3.48   pd=24.58  ps=24.58 $ 3 uA in OTA1, 1 uA in OTA2
+xmtail tail     ibias    vdd    vdd  sky130_fd_pr__pfet_01v8     w=64    l=2    nf=32  ad=18.56  as=18.56  pd=128.6  ps=128.6 $ 16 uA, Vdsat near 0.12 V for headroom at ss_cold
+xmnbf  nbias    ibias    vdd    vdd  sky130_fd_pr__pfet_01v8     w=10    l=2    nf=5   ad=2.9    as=2.9    pd=20.58  ps=20.58 $ load diode 2 uA plus the CMFB share 0.5 uA
+xmcrf  cmref    ibias    vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=2           ad=0.58   as=0.58   pd=4.58   ps=4.58  $ 0.5 uA, nominal current of xmcm
 
 * -----------------------------------------------------------------------------
 * Input pair, n-well on the common source
@@ -29,9 +29,9 @@ xmin2  stage1n  inn      tail   tail sky130_fd_pr__pfet_01v8_lvt w=36    l=1.2  
 * -----------------------------------------------------------------------------
 * The CMFB steals current from the load diode, because a gate driven straight
 * from the sense capacitors would close a positive loop through stage two.
-xmnbd  nbias    nbias    vss    vss  sky130_fd_pr__nfet_01v8     w=1     l=4    nf=2   ad=0.29   as=0.29   pd=2.58   ps=2.58  $ two 2 uA units of 0.5 um, gm/Id near 4.7 to keep load noise low
-xmlp   stage1p  nbias    vss    vss  sky130_fd_pr__nfet_01v8     w=4     l=4    nf=8   ad=1.16   as=1.16   pd=8.58   ps=8.58  $ eight units, half the tail
-xmln   stage1n  nbias    vss    vss  sky130_fd_pr__nfet_01v8     w=4     l=4    nf=8   ad=1.16   as=1.16   pd=8.58   ps=8.58
+xmnbd  nbias    nbias    vss    vss  sky130_fd_pr__nfet_01v8     w=2     l=4    nf=2   ad=0.58   as=0.58   pd=4.58   ps=4.58  $ two 1 uA units, long for low load noise
+xmlp   stage1p  nbias    vss    vss  sky130_fd_pr__nfet_01v8     w=8     l=4    nf=8   ad=2.32   as=2.32   pd=16.58  ps=16.58 $ eight units, half the tail
+xmln   stage1n  nbias    vss    vss  sky130_fd_pr__nfet_01v8     w=8     l=4    nf=8   ad=2.32   as=2.32   pd=16.58  ps=16.58
 xmcm   nbias    cmctrl   vss    vss  sky130_fd_pr__nfet_01v8     w=1     l=8           ad=0.29   as=0.29   pd=2.58   ps=2.58  $ L = 8 keeps the CM loop below the nbias pole
 xmcrd  cmref    cmref    vss    vss  sky130_fd_pr__nfet_01v8     w=1     l=8           ad=0.29   as=0.29   pd=2.58   ps=2.58  $ replica of xmcm, the CMFB reference
 
@@ -43,8 +43,8 @@ xmcrd  cmref    cmref    vss    vss  sky130_fd_pr__nfet_01v8     w=1     l=8    
 * fingers a device keep the output stage within the height of the switch rows.
 xmonp  outp     stage1p  vss    vss  sky130_fd_pr__nfet_01v8_lvt w=9     l=0.7  nf=4   ad=1.305  as=1.958  pd=10.16  ps=15.24 $ lvt keeps stage1 low enough for the pair at ff_hot
 xmonn  outn     stage1n  vss    vss  sky130_fd_pr__nfet_01v8_lvt w=9     l=0.7  nf=4   ad=1.305  as=1.958  pd=10.16  ps=15.24
-xmopp  outp     gatep    vdd    vdd  sky130_fd_pr__pfet_01v8     w=4     l=0.6  nf=4   ad=0.58   as=0.87   pd=5.16   ps=7.74  $ 12 uA quiescent with its gate at ibias, held down for power
-xmopn  outn     gaten    vdd    vdd  sky130_fd_pr__pfet_01v8     w=4     l=0.6  nf=4   ad=0.58   as=0.87   pd=5.16   ps=7.74
+xmopp  outp     gatep    vdd    vdd  sky130_fd_pr__pfet_01v8     w=10    l=0.5  nf=4   ad=1.45   as=2.175  pd=11.16  ps=16.74 $ 13 uA quiescent with its gate at ibias
+xmopn  outn     gaten    vdd    vdd  sky130_fd_pr__pfet_01v8     w=10    l=0.5  nf=4   ad=1.45   as=2.175  pd=11.16  ps=16.74
 xcbp   stage1p  gatep                sky130_fd_pr__cap_mim_m3_1    w=11.03 l=11.03                              $ 250 fF, ten times the PMOS gate
 xcbn   stage1n  gaten                sky130_fd_pr__cap_mim_m3_1    w=11.03 l=11.03
 xsgp1  gatep    ph1      ibias  vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.1218 as=0.1218 pd=1.42   ps=1.42  $ minimum, 0.4 pF to refresh
@@ -55,10 +55,10 @@ xsgn2  gaten    ph1b     ibias  vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42  l=0.35 
 * -----------------------------------------------------------------------------
 * Miller compensation
 * -----------------------------------------------------------------------------
-xrcp   stage1p  millerp  vss         sky130_fd_pr__res_high_po_0p35  l=4                                        $ about 4.9 kOhm, near 1/gm2 so that Cc reaches the output
-xrcn   stage1n  millern  vss         sky130_fd_pr__res_high_po_0p35  l=4
-xccp   millerp  outp                 sky130_fd_pr__cap_mim_m3_1    w=21.06 l=42                                 $ 1.8 pF, raised with the pair current
-xccn   millern  outn                 sky130_fd_pr__cap_mim_m3_1    w=21.06 l=42
+xrcp   stage1p  millerp  vss         sky130_fd_pr__res_high_po_0p35  l=8                                        $ about 8.3 kOhm, above 1/gm2 for a left-half-plane zero
+xrcn   stage1n  millern  vss         sky130_fd_pr__res_high_po_0p35  l=8
+xccp   millerp  outp                 sky130_fd_pr__cap_mim_m3_1    w=21.06 l=21.06                              $ 0.9 pF, sets the sampled OTA noise
+xccn   millern  outn                 sky130_fd_pr__cap_mim_m3_1    w=21.06 l=21.06
 
 * -----------------------------------------------------------------------------
 * Switched-capacitor CMFB

@@ -228,11 +228,9 @@ ph2 noise given as a fraction of 4kT/Cs1 against its budget of 0.5.
 
 .. include:: table_noise.rst
 
-OTA1's share is several times its budget in the run above. The OTA was
-then redrawn for noise, and int1_noise on the extracted leaves now reads a
-share of 1.23, 1.11 and 1.33 at tt, ss_cold and ff_hot, with the output stage
-and the Miller resistors giving about half of the ph2 noise (design notes,
-section 1.12). The model figures below are from the run above. Thermal noise
+OTA1's share is several times its budget. OTA1's first-stage loads and its
+input pair each give about a quarter of the ph2 noise, and its output stage a
+fifth (design notes, section 1.10). Thermal noise
 alone puts the model's in-band noise at -88.2 dBFS at tt and -86.9 dBFS at
 ff_hot (the dr row), which limits a -3 dBFS tone to about 85 and 84 dB.
 
@@ -289,8 +287,8 @@ their reasons, and CI prints that list. Neither gates the sign-off.
      - model, CI run of ff82848: 88.22 and 88.12 dB at tt and ss_cold,
        86.94 dB at ff_hot against 88 dB, from the thermal noise of the first
        integrator
-   * - ota1_noise_share
-     - extracted leaves, signoff sim of 23 December 2026: 1.23, 1.11 and 1.33
-       times 4kT/Cs1 at tt, ss_cold and ff_hot against the row's 1.0 and the
-       budget of 0.5, after three recorded attempts (design notes,
-       section 1.12)
+   * - OTA1 noise budget
+     - OTA1's share of the sampled noise is 2.9 to 4.0 times 4kT/Cs1 against
+       a budget of 0.5 (section 6). On the schematic at ff_hot, halving Rc
+       would lower the noise by 8 % and doubling Cc by 6 %; neither is drawn
+       (design notes, section 3.1).

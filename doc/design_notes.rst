@@ -641,13 +641,17 @@ beside it. On the landed OTA the share fell from 2.54 to 1.75 at tt and from
 1.15 OTA1 noise redesign
 ------------------------
 
-OTA1 was redesigned for its sampled noise. The pair current is doubled by
-OTA1's reference in bias_gen (6 uA, was 3 uA, and 2 uA for OTA2, so OTA2 keeps
-a third of OTA1's current), the first-stage loads run at a gm/Id of 4.7 (was
+OTA1 was redesigned for its sampled noise, drawn and run at every corner, and
+then not adopted, because the model's SNDR missed 80 dB at ss_cold with its
+step errors and the slew row missed at ff_hot (item 4 below). The landed OTA
+stays in the design. In the redesign the pair current is doubled by OTA1's
+reference in bias_gen (6 uA, was 3 uA, and 2 uA for OTA2, so OTA2 keeps a
+third of OTA1's current), the first-stage loads run at a gm/Id of 4.7 (was
 10.2), Rc is about 4.9 kOhm against 1/gm2 of 3.3 kOhm (was 8.9 kOhm against
 2.2 kOhm), Cc is 1.79 pF (was 0.9 pF) and the output PMOS carries 12 uA
 (was 16.6 uA) to pay for part of the current. The schematic operating point
-is from int1_noise's ph2 state at tt.
+is from int1_noise's ph2 state at tt. Its netlist and layout script are those
+of commit 7ab0fc5.
 
 The ph2 noise of integrator1 was broken down by contributor with make
 noise_table, on the extracted leaves at tt and ff_hot, once on the landed OTA
@@ -861,6 +865,23 @@ DRC, LVS, extraction and the planted vg_swapped fault, and int1_step read a
 slew of 22.56, 14.55 and 24.91 V/us at tt, ss_cold and ff_hot (22.49, 13.30
 and 35.26 V/us as landed), with the largest step 0.68, 0.52 and 0.74 % short
 at the end of ph2.
+
+4. The redesign on the merged design (commit 29bb0a1, 23 December 2026), with
+   the Cs1 term read across Cs1 (section 1.14) and the slew bench of section
+   1.12, signoff sim at tt, ss_cold and ff_hot on the extracted leaves. The
+   share read 0.87, 0.82 and 0.87, under the row's 1.0, and the model's
+   dynamic range 88.74, 88.81 and 89.56 dB. The model's SNDR read 81.72,
+   77.15 and 83.52 dB, so the sndr row failed at ss_cold. There the step
+   errors changed sign with the step (-0.010, -0.037, +0.016, -0.045, -0.013
+   and -0.013 % from -1.707 to +1.707), which the model turns into
+   distortion: without the step errors it read 83.44 dB. ota1_slew read 5.87,
+   5.24 and 3.34 V/us and int1_step 6.02, 5.12 and 3.93 V/us, under the
+   specification's 5 V/us at ff_hot. With the doubled tail the DAC kick
+   steers the pair for a shorter time, and at ff_hot the figure rose to 3.79
+   V/us with OTA1's reference halved, so the bench does not read slew there.
+   Not adopted. The row ota1_noise_share stays listed with the landed OTA's
+   figure, and the step errors of this OTA at ss_cold must be understood
+   before it is taken up again.
 
 2 Simulation time
 =================

@@ -272,3 +272,75 @@ that uses ota or integ1_sc simulated them extracted.
        CI run (extracted): +0.078, +0.114 and +0.064 V at tt, ss_cold and
        ff_hot, and -0.013 V at the ff, 1.9 V, 70 C crossing with the
        passives high.
+
+3 Third round
+=============
+
+Findings R22 to R27 come from a third reading, of the landed second-order
+design, with int1_noise run by contributor at tt. The table below gives each
+finding as the sections above do. R26 concerns the fourth-order loop and is
+taken up with it. Figures name their runs, all on the extracted leaves.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R22
+     - high
+     - OTA1's sampled noise is several times 4kT/Cs1 (budget 0.5), and the
+       dynamic range missed its 88 dB stretch at ff_hot.
+     - make noise_table breaks the ph2 noise down by contributor. A redesign
+       with Rc near 1/gm2, loads at gm/Id 4.7 and Cc and the pair's current
+       doubled read a share of 0.87 at ff_hot, but missed the SNDR at ss_cold
+       and the slew at ff_hot, so it was not adopted (design notes, section
+       1.15).
+     - Own row ota1_noise_share, at most 1.0, listed as pending with the
+       landed OTA's 1.75, 1.61 and 1.82 at tt, ss_cold and ff_hot (signoff
+       sim of commit 29bb0a1 with the OTA as landed). The contributor table
+       is in the design notes, section 1.15.
+   * - R23
+     - high
+     - int1_noise referred OTA1's noise to the input through X1, which counts
+       the Cp part at full weight.
+     - int1_noise reads the Cs1 term across Cs1 in ph2 and gives the Cp part
+       apart, and the model applies the Cp part as a first difference.
+     - make noise_check, a 4112-clock transient of integrator1 with a seeded
+       source at OTA1's input: the Cs1 term read 2448 uV against 2426 uV
+       from the held state (+0.08 dB) and 2620 uV from the X1 ratio
+       (-0.59 dB), with the in-band part 1.45 dB under the estimate (design
+       notes, section 1.14).
+   * - R24
+     - high
+     - The slew row read linear settling after the DAC kick.
+     - ota1_slew and int1_step take the rate of X1 over the interval in which
+       the off side of the pair carries under 10 % of the tail, with the rate
+       across Cc beside it (design notes, section 1.12).
+     - Own rows ota1_slew_off_side and integrator1_slew_off_side, and the
+       halved-current runs, which read 0.472 and 0.490 of the slew at tt and
+       ss_cold but 0.750 at ff_hot, where the pair is steered only 2 to
+       4 ns. That row is listed as pending (slew_follows_tail).
+   * - R25
+     - medium
+     - The first steps after reset release missed a1 (U - V) by up to 0.19 at
+       ss_cold.
+     - The miss came from a release 4 clocks after power-up, before the
+       outputs' common mode had settled. The controller holds reset for 64
+       clocks, so no circuit changed (design notes, section 1.12).
+     - Own row int1_reset_step, at most 1 %, from int1_reset after the
+       power-on and the 4-clock overload reset, and the overload run of make
+       overload at ss_cold (design notes, section 1.13).
+   * - R27
+     - low
+     - A new user found no setup section, missing bench targets and paths
+       of the design machine in generated tables.
+     - The README gives every tool, variable and target with its time. Bench
+       targets are read from the configuration, make stops without the kit
+       with a message, and generated tables name their run by commit and
+       date.
+     - tests/test_make_kit.py, test_make_benches.py and test_plot_titles.py,
+       and the fresh-clone CI run with an empty HOME.

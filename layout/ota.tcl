@@ -170,15 +170,6 @@ set ytail 19.8
 set xm0 2.12   ;# first strip of mirror row 2
 set ymt 30.36 ; set ymn 30.94 ; set ymr 31.52
 
-# device sizes from the schematic, and the Miller resistor ends
-set wload 0.5  ;# first-stage load finger
-set wop   1.0  ;# output PMOS finger
-set lop   0.6  ;# output PMOS length
-set lrc   4    ;# Miller resistor body
-set lcc   42   ;# Miller capacitor height
-set xrc1  [expr {21.56 - $lrc / 2.0 - 1.86}]
-set xrc2  [expr {21.56 + $lrc / 2.0 + 1.84}]
-
 # vertical metal3 trunks
 set t_ibias   1.0
 set t_outp    2.2
@@ -320,18 +311,17 @@ hwire m2 [expr {[lindex $tgp 2] + 0.11}] [expr {[lindex $tgn 2] - 0.11}] $yu3 0.
 foreach x0 [list $xon $xop] {
     set sx [expr {$x0 - 1.98}]
     row sky130_fd_pr__nfet_01v8_lvt $sx [expr {$yn + 1.125}] 2.25 0.7 {b b b b}
-    set px [expr {$x0 - 2 * [pitch $lop]}]
-    row sky130_fd_pr__pfet_01v8 $px [expr {$yp + 2.5 - $wop / 2.0}] $wop $lop {t t t t}
+    set px [expr {$x0 - 1.58}]
+    row sky130_fd_pr__pfet_01v8 $px [expr {$yp + 1.25}] 2.5 0.5 {t t t t}
     foreach k {0 2 4} {
         vwire m1 [strip $sx 0.7 $k] $yrail0 [expr {$yn + 0.1}] 0.23
-        vwire m1 [strip $px $lop $k] [expr {$yp + 2.4}] $yvdd 0.23
+        vwire m1 [strip $px 0.5 $k] [expr {$yp + 2.4}] $yvdd 0.23
     }
     foreach k {1 3} {
         set xa [strip $sx 0.7 $k]
-        set xb [strip $px $lop $k]
+        set xb [strip $px 0.5 $k]
         vwire m1 $xa [expr {$yn + 2.2}] 7.75 0.23
         rect m1 [expr {min($xa, $xb) - 0.115}] 7.3 [expr {max($xa, $xb) + 0.115}] 7.75
-        vwire m1 $xb 7.3 [expr {$yp + 2.5 - $wop / 2.0}] 0.23
     }
     set yg [expr {$yn - 0.275}]
     rect li [expr {[finger $sx 0.7 0] - 0.35}] [expr {$yg - 0.085}] [expr {[finger $sx 0.7 3] + 0.35}] [expr {$yg + 0.085}]
@@ -340,19 +330,19 @@ foreach x0 [list $xon $xop] {
     vwire m1 $xg [expr {$yg - 0.1}] [expr {$yn + 0.66}] 0.23
     via12 $xg [expr {$yn + 0.5}]
     set yg [expr {$yp + 2.5 + 0.32}]
-    rect li [expr {[finger $px $lop 0] - 0.25}] [expr {$yg - 0.085}] [expr {[finger $px $lop 3] + 0.25}] [expr {$yg + 0.085}]
-    set xg [finger $px $lop [expr {$x0 < $xc ? 1 : 2}]]
+    rect li [expr {[finger $px 0.5 0] - 0.25}] [expr {$yg - 0.085}] [expr {[finger $px 0.5 3] + 0.25}] [expr {$yg + 0.085}]
+    set xg [finger $px 0.5 [expr {$x0 < $xc ? 1 : 2}]]
     mcon $xg $yg
     via1 $xg $yu4
 }
-via1 [strip [expr {$xop - 2 * [pitch $lop]}] $lop 1] $yu1
-via1 [strip [expr {$xop - 2 * [pitch $lop]}] $lop 3] $yu1
-via1 [strip [expr {$xon - 2 * [pitch $lop]}] $lop 1] $yu1
-via1 [strip [expr {$xon - 2 * [pitch $lop]}] $lop 3] $yu1
-hwire m2 [expr {[lindex $tgp 0] + 0.11}] [expr {[finger [expr {$xop - 2 * [pitch $lop]}] $lop 1] + 0.16}] $yu4 0.32
-hwire m2 [expr {[finger [expr {$xon - 2 * [pitch $lop]}] $lop 2] - 0.16}] [expr {[lindex $tgn 0] - 0.11}] $yu4 0.32
-hwire m2 [expr {$t_outp - 0.19}] [expr {[strip [expr {$xop - 2 * [pitch $lop]}] $lop 3] + 0.16}] $yu1 0.32
-hwire m2 [expr {[strip [expr {$xon - 2 * [pitch $lop]}] $lop 1] - 0.16}] [expr {$p_outn + 0.19}] $yu1 0.32
+via1 [strip [expr {$xop - 1.58}] 0.5 1] $yu1
+via1 [strip [expr {$xop - 1.58}] 0.5 3] $yu1
+via1 [strip [expr {$xon - 1.58}] 0.5 1] $yu1
+via1 [strip [expr {$xon - 1.58}] 0.5 3] $yu1
+hwire m2 [expr {[lindex $tgp 0] + 0.11}] [expr {[finger [expr {$xop - 1.58}] 0.5 1] + 0.16}] $yu4 0.32
+hwire m2 [expr {[finger [expr {$xon - 1.58}] 0.5 2] - 0.16}] [expr {[lindex $tgn 0] - 0.11}] $yu4 0.32
+hwire m2 [expr {$t_outp - 0.19}] [expr {[strip [expr {$xop - 1.58}] 0.5 3] + 0.16}] $yu1 0.32
+hwire m2 [expr {[strip [expr {$xon - 1.58}] 0.5 1] - 0.16}] [expr {$p_outn + 0.19}] $yu1 0.32
 
 # -----------------------------------------------------------------------------
 # CMFB mirror, xmcm and its replica xmcrd
@@ -384,13 +374,13 @@ tap p 0.8 27.9 12.2
 rect m1 0 11.9 28.0 12.5
 tap p 0.8 27.9 18.3
 rect m1 0 18.0 28.0 18.6
-row $nl $xl0 [expr {13.9 - $wload / 2.0}] $wload 4 {t t t t t t}
-row $nl $xl0 [expr {16.575 + $wload / 2.0}] $wload 4 {b b b b b b}
-row $nl $xl0 [expr {20.0 - $wload / 2.0}] $wload 4 {t t t t t t}
+row $nl $xl0 13.4 1 4 {t t t t t t}
+row $nl $xl0 17.075 1 4 {b b b b b b}
+row $nl $xl0 19.5 1 4 {t t t t t t}
 foreach k {0 2 4 6} {
     set x [strip $xl0 4 $k]
-    vwire m1 $x 12.2 [expr {13.9 - $wload / 2.0}] 0.23
-    vwire m1 $x [expr {16.575 + $wload / 2.0}] [expr {20.0 - $wload / 2.0}] 0.23
+    vwire m1 $x 12.2 13.0 0.23
+    vwire m1 $x 17.5 19.1 0.23
 }
 foreach {k y} [list 1 $yla 3 $ylb 5 $yla] {
     set x [strip $xl0 4 $k]
@@ -533,7 +523,7 @@ hwire m2 2.0 57.2 $ymr 0.32
 set mim sky130_fd_pr__cap_mim_m3_1
 foreach {s o} [list -1 h 1 0] {
     set x [expr {$xc + $s * ($xc - 15.84)}]
-    passive $mim $x [expr {52.57 + $lcc / 2.0 + 0.2}] [list w 21.06 l $lcc] $o
+    passive $mim $x 63.3 {w 21.06 l 21.06} $o
     set x [expr {$xc + $s * ($xc - 10.535)}]
     passive $mim $x 43.715 {w 11.03 l 11.03} $o
     set x [expr {$xc + $s * ($xc - 22.91)}]
@@ -542,10 +532,9 @@ foreach {s o} [list -1 h 1 0] {
     passive $mim $x 40.625 {w 4.85 l 4.85} $o
     rect m3 [expr {$xc + $s * 2.3}] 52.0 [expr {$xc + $s * 11.08}] 52.6
 }
-
 set rp sky130_fd_pr__res_high_po_0p35
-passive $rp 21.56 36.3 [list l $lrc guard 0] 90
-passive $rp [expr {2 * $xc - 21.56}] 36.3 [list l $lrc guard 0] 90
+passive $rp 21.56 36.3 {l 8 guard 0} 90
+passive $rp [expr {2 * $xc - 21.56}] 36.3 {l 8 guard 0} 90
 
 # =============================================================================
 # Trunks between the bands
@@ -595,7 +584,7 @@ foreach s {-1 1} {
 }
 
 # stage1p, stage1n: output gates, loads, pair, Rc and Cb top plates
-foreach {t y xr} [list $t_s1p $yla $xrc1 $t_s1n $ylb [expr {2 * $xc - $xrc1}]] {
+foreach {t y xr} [list $t_s1p $yla 15.7 $t_s1n $ylb [expr {2 * $xc - 15.7}]] {
     vwire m3 $t [expr {$yn + 0.5}] 36.3 0.4
     via2 $t $y
     via2 $t 36.3
@@ -607,7 +596,7 @@ foreach {t y xr} [list $t_s1p $yla $xrc1 $t_s1n $ylb [expr {2 * $xc - $xrc1}]] {
 via2 $t_s1p $yla2
 
 # Miller nodes from Rc to the Cc top plates
-foreach {t xr s} [list $t_millerp $xrc2 -1 $t_millern [expr {2 * $xc - $xrc2}] 1] {
+foreach {t xr s} [list $t_millerp 27.4 -1 $t_millern [expr {2 * $xc - 27.4}] 1] {
     via1 $xr 36.3
     hwire m2 [expr {min($t, $xr)}] [expr {max($t, $xr)}] 36.3 0.26
     via2 $t 36.3
