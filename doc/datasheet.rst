@@ -171,8 +171,10 @@ allow were run once outside CI, and every block met its rows there.
 =========
 
 The tables below give every row of the sign-off from the CI run of
-23 December 2026 on a fresh clone of commit ff82848 (1834 s of wall time on
-8 cores), in which both configurations ended in SIGNOFF PASS. The tables
+24 December 2026 on a fresh clone of commit 4c9373e (3222 s of wall time on
+8 cores that other runs shared). integrator1 ended in SIGNOFF PASS and the
+modulator in SIGNOFF OPEN, with ota1_noise_share its only open row
+(section 8). The tables
 were written by post/results_table.py from that run's
 spec/values.csv (make datasheet) and are included here unchanged. The Source
 column names the leaves that a transistor row's bench simulated extracted;
@@ -181,8 +183,8 @@ Rows of the model come from the SystemVerilog model with its parameters taken
 at the same corner from the block benches on the extracted leaves, and its
 thermal noise is an estimate from .noise. The model takes the first
 integrator's step error as the step that Ci1 keeps from one ph2 to the next
-(design notes, section 1.11). The dr row, a stretch row, is not met at ff_hot
-(section 8).
+(design notes, section 1.11), and OTA1's noise through Cs1 and through Cp
+apart (section 6). The dr row, a stretch row, is met at every corner.
 
 .. include:: results_modulator.rst
 
@@ -220,19 +222,27 @@ and 9.0 uW at the fast library corner. It is not in the supply figure above.
 ngspice has no periodic noise analysis, and its devices are silent in
 transient, so the thermal noise is an estimate. int1_noise holds integrator1
 in each phase as a DC state, integrates its .noise from 100 kHz to 100 GHz,
-and takes the variance that the opening switch freezes: across Cs1 at the end
-of ph1, and on Ci1 (X1) at the end of ph2, referred to the input by a1. The
-model applies the sum as a seeded sequence at the input of the first
-integrator. The figures of the run are given below, with OTA1's share of the
-ph2 noise given as a fraction of 4kT/Cs1 against its budget of 0.5.
+and takes the variance that the opening switch freezes across Cs1, at the end
+of ph1 and at the end of ph2, when the top plate is on the virtual ground and
+the charge that stays on Ci1 is set. The ph2 part is split into the switches'
+kT/C and OTA1's noise through Cs1. OTA1's noise held on Cp (the pair's gate
+and the virtual-ground wiring) returns in the next clock and leaves a first
+difference, which the model applies apart, with Cp/Cs1 from the same bench.
+A 4112-clock transient of integrator1 with a seeded source at OTA1's input
+read the Cs1 term within 0.08 dB of this estimate (design notes, section
+1.14). The figures of the run are given below, with OTA1's share as a
+fraction of 4kT/Cs1, against the limit of 1.0 of its own row and its budget
+of 0.5.
 
 .. include:: table_noise.rst
 
-OTA1's share is several times its budget. OTA1's first-stage loads and its
-input pair each give about a quarter of the ph2 noise, and its output stage a
-fifth (design notes, section 1.10). Thermal noise
-alone puts the model's in-band noise at -88.2 dBFS at tt and -86.9 dBFS at
-ff_hot (the dr row), which limits a -3 dBFS tone to about 85 and 84 dB.
+OTA1's share is 1.6 to 1.8, over its row's limit, so the row stands in
+signoff/pending. OTA1's first-stage loads give 41 % of the ph2 noise, its
+input pair and Miller resistors 20 % each and its output stage 14 % (design
+notes, section 1.15). A redesign that read a share of 0.87 missed the SNDR at
+ss_cold and the slew at ff_hot and was not adopted. Thermal noise alone puts
+the model's in-band noise at -88.8 dBFS at tt, -88.0 dBFS at ss_cold and
+-88.6 dBFS at ff_hot (the dr row).
 
 7 Typical curves
 ================
@@ -275,7 +285,8 @@ on the left and the capacitor arrays and switches on the right.
 ============
 
 The rows and targets below are not met. signoff/pending lists them with
-their reasons, and CI prints that list. Neither gates the sign-off.
+their reasons, and CI prints that list. The first keeps the modulator's
+sign-off at SIGNOFF OPEN, and the others are targets that no row judges.
 
 .. list-table::
    :header-rows: 1
@@ -283,12 +294,13 @@ their reasons, and CI prints that list. Neither gates the sign-off.
 
    * - Item
      - State
-   * - dr (stretch)
-     - model, CI run of ff82848: 88.22 and 88.12 dB at tt and ss_cold,
-       86.94 dB at ff_hot against 88 dB, from the thermal noise of the first
-       integrator
+   * - ota1_noise_share
+     - 1.75, 1.61 and 1.82 at tt, ss_cold and ff_hot against 1.0, after four
+       recorded attempts (design notes, section 1.15)
    * - OTA1 noise budget
-     - OTA1's share of the sampled noise is 2.9 to 4.0 times 4kT/Cs1 against
-       a budget of 0.5 (section 6). On the schematic at ff_hot, halving Rc
-       would lower the noise by 8 % and doubling Cc by 6 %; neither is drawn
-       (design notes, section 3.1).
+     - OTA1's share of the sampled noise is 1.6 to 1.8 times 4kT/Cs1 against
+       a budget of 0.5 (section 6)
+   * - slew follows the tail
+     - with OTA1's reference current halved ota1_slew reads 0.47 and 0.49 of
+       its slew at tt and ss_cold but 0.75 at ff_hot, where the DAC kick
+       steers the pair for only 2 to 4 ns (design notes, section 1.12)

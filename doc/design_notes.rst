@@ -1178,6 +1178,13 @@ top_spectrum took 1458.7 s of CPU and top_sine 373.8, 372.2 and 396.8 s, about
 half the figures above for the same decks, so that host ran each deck faster;
 the table above stays the record of the earlier run.
 
+The CI run of 24 December 2026 on a fresh clone of commit 4c9373e, which
+added int1_reset and int1_noise's read across Cs1 and rewrote ota1_slew and
+int1_step, took 10283 s of CPU (modulator 9579 s, integrator1 651 s) and
+3222 s of wall time. Other runs shared the 8 cores during it, so only its CPU
+is compared. At tt top_spectrum took 2573 s of ngspice time, ota1_slew 381 s
+and the new int1_reset 114 s.
+
 3 Rows met late
 ===============
 

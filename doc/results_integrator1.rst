@@ -1,4 +1,4 @@
-.. Written by post/results_table.py from the run of commit ff82848 on 23 December 2026, not by hand.
+.. Written by post/results_table.py from the run of commit 4c9373e on 24 December 2026, not by hand.
 
 .. list-table::
    :header-rows: 1
@@ -14,8 +14,16 @@
    * - integrator1_slew
      - at least 5
      - V/us
-     - 22.4916
-     - 13.2965
-     - 35.2601
+     - 11.4885
+     - 9.21165
+     - 8.81531
+     -
+     - layout
+   * - integrator1_slew_off_side
+     - at most 10
+     - %
+     - 9.68912
+     - 9.40618
+     - 8.46005
      -
      - layout

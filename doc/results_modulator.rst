@@ -1,4 +1,4 @@
-.. Written by post/results_table.py from the run of commit ff82848 on 23 December 2026, not by hand.
+.. Written by post/results_table.py from the run of commit 4c9373e on 24 December 2026, not by hand.
 
 .. list-table::
    :header-rows: 1
@@ -22,17 +22,17 @@
    * - sndr
      - at least 80
      - dB
-     - 81.78
-     - 81.499
-     - 81.5644
+     - 82.2588
+     - 82.5762
+     - 82.2544
      -
      - model
    * - dr
      - at least 88 (stretch)
      - dB
-     - 88.2161
-     - 88.123
-     - 86.9384
+     - 88.7919
+     - 88.0253
+     - 88.5512
      -
      - model
    * - model_agreement
@@ -102,9 +102,9 @@
    * - ota1_slew
      - at least 5
      - V/us
-     - 22.9729
-     - 13.0753
-     - 35.3339
+     - 11.1922
+     - 9.27187
+     - 7.92861
      -
      - extracted integ1_sc and ota
    * - ota2_pm
@@ -222,9 +222,9 @@
    * - int1_vg_min
      - at least -0.05
      - V
-     - 0.0783509
-     - 0.114452
-     - 0.0641328
+     - 0.0783333
+     - 0.114447
+     - 0.0641377
      -
      - extracted integ1_sc and ota
    * - int1_settling
@@ -233,6 +233,30 @@
      - 0.0348781
      - 0.04162
      - 0.0357593
+     -
+     - extracted integ1_sc and ota
+   * - ota1_slew_off_side
+     - at most 10
+     - %
+     - 9.94255
+     - 9.42603
+     - 9.44209
+     -
+     - extracted integ1_sc and ota
+   * - int1_reset_step
+     - at most 1
+     - %
+     - 0.153542
+     - 0.115587
+     - 0.186238
+     -
+     - extracted integ1_sc and ota
+   * - ota1_noise_share
+     - at most 1
+     -
+     - 1.75326
+     - 1.61324
+     - 1.81682
      -
      - extracted integ1_sc and ota
    * - comparator_decision

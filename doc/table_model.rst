@@ -1,4 +1,4 @@
-.. Written by post/datasheet_tables.py from the run of commit ff82848 on 23 December 2026, not by hand.
+.. Written by post/datasheet_tables.py from the run of commit 4c9373e on 24 December 2026, not by hand.
 
 .. list-table::
    :header-rows: 1
@@ -8,25 +8,25 @@
      - ss_cold
      - ff_hot
    * - SNDR, worst tone of the set (dB)
-     - 81.78
-     - 81.50
-     - 81.56
+     - 82.26
+     - 82.58
+     - 82.25
    * - Worst tone (Hz)
-     - 1000.0
+     - 5187.5
      - 1000.0
      - 5187.5
    * - Worst tone without thermal noise (dB)
-     - 82.53
+     - 85.23
      - 83.55
      - 84.34
    * - Worst tone without step error (dB)
-     - 83.76
-     - 84.06
-     - 80.56
+     - 82.22
+     - 83.54
+     - 81.90
    * - Dynamic range (dB)
-     - 88.22
-     - 88.12
-     - 86.94
+     - 88.79
+     - 88.03
+     - 88.55
    * - X1 RMS error against the transistors, replayed (%)
      - 0.052
      - 0.098
@@ -36,14 +36,14 @@
      - 1.11
      - 12.45
    * - X1 peak of the model, 65536 clocks (%)
-     - 25.9
-     - 26.8
-     - 26.0
+     - 25.4
+     - 26.6
+     - 26.5
    * - X1 sampled peak of top_sine, transistors (%)
      - 23.4
      - 23.3
      - 25.6
    * - Thermal noise at the input, per sample (uV RMS)
-     - 248.8
-     - 208.7
-     - 302.7
+     - 186.5
+     - 163.0
+     - 215.0

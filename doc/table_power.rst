@@ -1,4 +1,4 @@
-.. Written by post/datasheet_tables.py from the run of commit ff82848 on 23 December 2026, not by hand.
+.. Written by post/datasheet_tables.py from the run of commit 4c9373e on 24 December 2026, not by hand.
 
 .. list-table::
    :header-rows: 1

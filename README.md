@@ -42,14 +42,16 @@ records. The datasheet is `doc/datasheet.rst`.
 ## 1 Results
 
 The tables below hold every row of the sign-off from the CI run of
-23 December 2026 on a fresh clone of commit ff82848 (`.ci/run`, 1834 s of
-wall time on 8 cores). `signoff run signoff/integrator1.toml` and
-`signoff run signoff/modulator.toml` both ended in SIGNOFF PASS, with every
-planted fault caught. The dr row is a stretch row and is not met at ff_hot
-(86.94 dB against 88 dB); it stands in `signoff/pending` with OTA1's noise
-budget, which is missed by a factor of eight at ff_hot. The sndr row was met
-after the first integrator's step error was read from the charge it keeps
-(`doc/design_notes.rst`, sections 1.11 and 3.1).
+24 December 2026 on a fresh clone of commit 4c9373e (`.ci/run`, 3222 s of
+wall time and 10283 s of CPU on 8 cores that other runs shared).
+`signoff run signoff/integrator1.toml` ended in SIGNOFF PASS and
+`signoff run signoff/modulator.toml` in SIGNOFF OPEN, with every planted
+fault caught. The only open row is ota1_noise_share: OTA1's sampled noise
+through Cs1 is 1.6 to 1.8 times 4kT/Cs1 against 1.0, and it stands in
+`signoff/pending` after four recorded attempts (`doc/design_notes.rst`,
+section 1.15). The dr row, a stretch row, is met at every corner since the
+noise estimate reads OTA1's noise across Cs1, which a clocked transient at
+tt matched within 0.08 dB (section 1.14).
 The transistor figures come from ngspice. The Source column names the leaves
 that a row's bench simulated on their netlists built from the layout
 (`make merged`, parallel fingers merged and every capacitance kept). The
@@ -62,8 +64,8 @@ noise estimated from .noise. The two tables of rows were written by
 | Row | Limit | Unit | tt | ss_cold | ff_hot | Mismatch, worst | Source |
 |---|---|---|---|---|---|---|---|
 | top_sndr | at least 70 | dB | 83.69 |  |  |  | extracted integ1_sc and ota |
-| sndr | at least 80 | dB | 81.78 | 81.499 | 81.5644 |  | model |
-| dr | at least 88 (stretch) | dB | 88.2161 | 88.123 | 86.9384 |  | model |
+| sndr | at least 80 | dB | 82.2588 | 82.5762 | 82.2544 |  | model |
+| dr | at least 88 (stretch) | dB | 88.7919 | 88.0253 | 88.5512 |  | model |
 | model_agreement | at most 10 | % | 0.052 | 0.0983 | 0.0581 |  | model |
 | int1_swing | at most 35 | % | 23.3917 | 23.3219 | 25.5584 |  | extracted integ1_sc and ota |
 | top_gain_error | at most 1 | % | 0.0179 | 0.0034 | 0.0074 |  | extracted integ1_sc and ota |
@@ -72,7 +74,7 @@ noise estimated from .noise. The two tables of rows were written by
 | ota1_gain_mismatch | at least 60 | dB |  |  |  | 71.8025 (10 samples) | extracted integ1_sc and ota |
 | ota1_pm | at least 60 | deg | 94.9705 | 96.0588 | 93.6756 |  | extracted integ1_sc and ota |
 | ota1_cm_pm | at least 45 | deg | 68.5588 | 68.8624 | 67.653 |  | extracted integ1_sc and ota |
-| ota1_slew | at least 5 | V/us | 22.9729 | 13.0753 | 35.3339 |  | extracted integ1_sc and ota |
+| ota1_slew | at least 5 | V/us | 11.1922 | 9.27187 | 7.92861 |  | extracted integ1_sc and ota |
 | ota2_pm | at least 60 | deg | 87.4986 | 86.4696 | 88.3377 |  | extracted ota |
 | ota2_cm_pm | at least 45 | deg | 67.6087 | 66.876 | 67.6979 |  | extracted ota |
 | switch_sfdr | at least 90 | dB | 117.63 | 132.24 | 111.56 |  | schematic |
@@ -87,8 +89,11 @@ noise estimated from .noise. The two tables of rows were written by
 | dac_switch_ron | at most 2000 | ohm | 917.965 | 995.953 | 889.649 |  | extracted integ1_sc |
 | int2_track_ron | at most 19000 | ohm | 5111.37 | 9845.46 | 2280.28 |  | extracted integ1_sc |
 | resonator_g | at least 0.0004 and at most 0.0006 |  | 0.000493354 | 0.000554756 | 0.000435931 |  | extracted integ1_sc and ota |
-| int1_vg_min | at least -0.05 | V | 0.0783509 | 0.114452 | 0.0641328 |  | extracted integ1_sc and ota |
+| int1_vg_min | at least -0.05 | V | 0.0783333 | 0.114447 | 0.0641377 |  | extracted integ1_sc and ota |
 | int1_settling | at most 0.1 | % | 0.0348781 | 0.04162 | 0.0357593 |  | extracted integ1_sc and ota |
+| ota1_slew_off_side | at most 10 | % | 9.94255 | 9.42603 | 9.44209 |  | extracted integ1_sc and ota |
+| int1_reset_step | at most 1 | % | 0.153542 | 0.115587 | 0.186238 |  | extracted integ1_sc and ota |
+| ota1_noise_share | at most 1 |  | 1.75326 | 1.61324 | 1.81682 |  | extracted integ1_sc and ota |
 | comparator_decision | at least 1 |  | 1.0 | 1.0 | 1.0 |  | schematic |
 | comparator_margin | at least 1 | ns | 6.6393 | 8.242 | 5.6572 |  | schematic |
 | clock_gap | at least 4 | ns | 5.518514 | 6.90662 | 4.720671 |  | schematic |
@@ -104,7 +109,8 @@ KLayout and Magic, LVS and extraction, and its slew bench read:
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | Mismatch, worst | Source |
 |---|---|---|---|---|---|---|---|
-| integrator1_slew | at least 5 | V/us | 22.4916 | 13.2965 | 35.2601 |  | layout |
+| integrator1_slew | at least 5 | V/us | 11.4885 | 9.21165 | 8.81531 |  | layout |
+| integrator1_slew_off_side | at most 10 | % | 9.68912 | 9.40618 | 8.46005 |  | layout |
 
 The power row is judged at tt only. The same top_sine runs read
 121.0 uW at ss_cold and 233.0 uW at ff_hot, and the reference supplied
