@@ -539,6 +539,19 @@ ff_hot) lengthened the interval to 5.6 ns and read 7.33 and 6.52 V/us at full
 and half current, and took the virtual grounds to -0.067 V, so it was not
 kept.
 
+A stimulus that keeps the pair steered was tried once toward the open row
+slew_follows_tail, in an uncommitted copy of ota1_slew on 24 December 2026
+(commit 194a8da, extracted leaves). A constant 200 uA was driven into one
+virtual ground and out of the other for 15 ns in mid ph2 of a later clock,
+and X1's rate was read from 4 to 14 ns into it. The pair was fully steered
+(off side under 0.03 % of the tail), but the low virtual ground fell to
+-0.10, -0.06 and -0.12 V at tt, ss_cold and ff_hot, and to -0.23 V at ff_hot
+with the reference halved, where the off switches conduct. The rate read
+6.90, 7.26 and 5.54 V/us at full current and 16.2, 14.3 and 18.4 V/us at
+half, so it followed the switches' leakage rather than the tail. Such a
+ramp must stay small enough to hold both virtual grounds above zero, and the
+deck was not kept.
+
 1.13 Overload reset in the transistor loop
 ------------------------------------------
 
