@@ -548,7 +548,7 @@ and X1's rate was read from 4 to 14 ns into it. The pair was fully steered
 -0.10, -0.06 and -0.12 V at tt, ss_cold and ff_hot, and to -0.23 V at ff_hot
 with the reference halved, where the off switches conduct. The rate read
 6.90, 7.26 and 5.54 V/us at full current and 16.2, 14.3 and 18.4 V/us at
-half, so it followed the switches' leakage rather than the tail. Such a
+half, so it did not follow the tail current. Such a
 ramp must stay small enough to hold both virtual grounds above zero, and the
 deck was not kept.
 
