@@ -15,9 +15,9 @@ int1_noise: first-integrator thermal noise per sample, ph1 and ph2 held
 * stays on Ci1 each clock, and the noise of X1 across Ci1. Of the OTA's noise
 * vn, the part on Cp (the pair's gate and the virtual-ground wiring) leaves
 * Cp (vn[n] - vn[n-1]) on Ci1, a first difference, so it is given apart and is
-* not in noise_in_uv. X1 / (a1 (1 + Cp/Cs1)) is printed beside the Cs1 read.
-* It reads 0.6 dB high on a white source, because Cp's charge does not follow
-* vn above the loop's bandwidth (design notes, section 1.14).
+* not in noise_in_uv. X1 / (a1 (1 + Cp/Cs1)) is printed beside the Cs1 read,
+* which a clocked transient matched and the X1 ratio overstated by 0.6 dB
+* (design notes, section 1.14).
 
 * The switches' and references' share of ph2 is found on a second copy of
 * integ1_sc with a noiseless ideal OTA. Referred to its bottom-plate source,

@@ -642,9 +642,9 @@ The table gives the figures of that run. The transient took 6780 s of CPU.
      - 207.6
 
 Both estimates lie within 1 dB of the transient, and the read across Cs1 lies
-within the record's own spread. The X1 ratio reads high because Cp's charge
-does not follow the input above the loop's bandwidth, where most of the noise
-lies. The in-band part reads 1.45 dB under the estimate, within the scatter of
+within the record's own spread. The X1 ratio takes Cp/Cs1 at 1 kHz for every
+frequency, while most of the noise lies above 10 MHz, and the cause of its
+0.6 dB excess was not traced further. The in-band part reads 1.45 dB under the estimate, within the scatter of
 15 bins (about 1 dB), and the per-clock sequence is white (correlation of
 0.0002 at lag 1). int1_noise therefore now takes the OTA's Cs1 term from the
 noise across Cs1 in ph2, less the switches' part, and prints the X1 ratio

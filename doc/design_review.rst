@@ -300,8 +300,8 @@ taken up with it. Figures name their runs, all on the extracted leaves.
        and the slew at ff_hot, so it was not adopted (design notes, section
        1.15).
      - Own row ota1_noise_share, at most 1.0, listed as pending with the
-       landed OTA's 1.75, 1.61 and 1.82 at tt, ss_cold and ff_hot (signoff
-       sim of commit 29bb0a1 with the OTA as landed). The contributor table
+       landed OTA's 1.75, 1.61 and 1.82 at tt, ss_cold and ff_hot (CI run
+       of 4c9373e, extracted leaves). The contributor table
        is in the design notes, section 1.15.
    * - R23
      - high

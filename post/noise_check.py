@@ -5,11 +5,11 @@
 import argparse
 import math
 import os
-import re
 import sys
 
 import numpy as np
 
+import figures
 import waveform
 
 FS = 4.096e6
@@ -21,23 +21,12 @@ class CheckError(ValueError):
     pass
 
 
-def figures_of(log):
-    """Every 'name = number' line of a run log."""
+def logged(log, names):
+    """The named figures of a run log."""
     if not os.path.isfile(log):
         raise CheckError(f"{log}: no such log")
-    found = {}
     with open(log) as handle:
-        for line in handle:
-            match = re.match(r"^(\w+) = ([-+0-9.eE]+)\s*$", line)
-            if match:
-                found[match.group(1)] = float(match.group(2))
-    return found
-
-
-def need(found, name, log):
-    if name not in found:
-        raise CheckError(f"{log}: no figure {name}")
-    return found[name]
+        return figures.read(handle.read(), names, log)
 
 
 # -----------------------------------------------------------------------------
@@ -92,18 +81,18 @@ def in_band_power(sequence):
 # -----------------------------------------------------------------------------
 
 def check(estimate_log, tran_folders, vdd):
-    estimate = figures_of(estimate_log)
-    sigma = need(estimate, "ref_sigma_uv", estimate_log)
-    hold = need(estimate, "ref_hold_ns", estimate_log)
-    predicted = need(estimate, "ref_estimate_uv", estimate_log)
-    ratio = need(estimate, "ref_x1_ratio_uv", estimate_log)
+    estimate = logged(estimate_log, ("ref_sigma_uv", "ref_hold_ns", "ref_estimate_uv",
+                                     "ref_x1_ratio_uv"))
+    sigma = estimate["ref_sigma_uv"]
+    hold = estimate["ref_hold_ns"]
+    predicted = estimate["ref_estimate_uv"]
+    ratio = estimate["ref_x1_ratio_uv"]
 
     parts, sources = [], []
     for folder in tran_folders:
-        log = os.path.join(folder, "run.log")
-        run = figures_of(log)
-        if not math.isclose(need(run, "sigma_uv", log), sigma, rel_tol=1e-6) or \
-           not math.isclose(need(run, "tnoise_ns", log), hold, rel_tol=1e-6):
+        run = logged(os.path.join(folder, "run.log"), ("sigma_uv", "tnoise_ns"))
+        if not math.isclose(run["sigma_uv"], sigma, rel_tol=1e-6) or \
+           not math.isclose(run["tnoise_ns"], hold, rel_tol=1e-6):
             raise CheckError(f"{folder}: its source is not the one of {estimate_log}")
         held, source = held_samples(folder, vdd)
         parts.append(held)
@@ -138,7 +127,7 @@ def main():
     arguments = parser.parse_args()
     try:
         values = check(arguments.estimate_log, arguments.tran_folders, arguments.vdd)
-    except (CheckError, waveform.RecordError) as error:
+    except (CheckError, figures.FigureError, waveform.RecordError) as error:
         sys.exit(f"noise_check: {error}")
     for name, value in values.items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
