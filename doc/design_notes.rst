@@ -614,6 +614,9 @@ same source (ref_sigma of 6 mV, ref_hold of 4 ns), gives the Cs1 term of that
 source both ways from an AC sweep of the held ph2 state against its spectrum
 2 sigma^2 T sinc^2(f T). post/noise_check.py samples the voltage across Cs1 in
 each gap between ph2 and ph1, removes the mean of each parity and compares.
+A first 96-clock run with a 2 ns noise step and reltol of 1e-4 took 3.7 s of
+CPU a clock, which would have made the record near four CPU hours, so the
+step was made 4 ns and the source larger.
 
 The table gives the figures of that run. The transient took 6780 s of CPU.
 
